@@ -47,11 +47,15 @@ let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
 
 echo loop: ac run with voltage injection
+* Solve each operating point afresh. Started from the last solution, source stepping failed
+* and the transient fallback left a different operating point.
+reset
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0
 ac dec 40 1 100meg
 
 echo loop: ac run with current injection
+reset
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 40 1 100meg
@@ -67,20 +71,26 @@ let loop_gain = (voltage_return * current_return - 1) / (voltage_return + curren
 let loop_gain_mag = mag(loop_gain)
 let loop_phase_deg = cph(loop_gain) * 180 / pi
 
-* Check the sign at low frequency
+* Check the sign and the gain at low frequency
+* A positive loop or one without gain has no margin, so no figure is printed for it.
 meas ac loop_gain_lf_db find vdb(loop_gain) at=1
 meas ac loop_phase_lf_deg find loop_phase_deg at=1
-if abs(loop_phase_lf_deg) > 45
-  echo "loop: the feedback is not negative at 1 Hz so the margin below is meaningless"
+echo "loop_gain_lf_db = $&loop_gain_lf_db"
+if abs(loop_phase_lf_deg) gt 45
+  echo "loop: the feedback is positive at 1 Hz, no margin printed"
+else
+  if loop_gain_lf_db le 0
+    echo "loop: the gain is below 0 dB at 1 Hz, no margin printed"
+  else
+    * Read the crossover and the margin
+    meas ac ugf_hz when loop_gain_mag=1 fall=1
+    meas ac phase_ugf_deg find loop_phase_deg at=ugf_hz
+    let ugf_khz = ugf_hz / 1e3
+    let pm_deg = 180 + phase_ugf_deg
+    echo "ugf_khz = $&ugf_khz"
+    echo "pm_deg = $&pm_deg"
+  end
 end
-
-* Read the crossover and the margin
-meas ac ugf_hz when loop_gain_mag=1 fall=1 > /dev/null
-meas ac phase_ugf_deg find loop_phase_deg at=ugf_hz > /dev/null
-let ugf_khz = ugf_hz / 1e3
-let pm_deg = 180 + phase_ugf_deg
-echo "ugf_khz = $&ugf_khz"
-echo "pm_deg = $&pm_deg"
 .endc
 
 .end

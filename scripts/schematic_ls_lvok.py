@@ -1,42 +1,9 @@
 """Label-style schematics of bgr_ls and bgr_lvok"""
 import sys
 
-PINS = {
-    "nmos": [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)],
-    "pmos": [("S", 20, -30), ("G", -20, 0), ("D", 20, 30), ("B", 20, 0)],
-    "cap": [("p", 0, -30), ("m", 0, 30)],
-}
+from xschem_text import emit
 
-
-def emit(title, notes, ports, devices, columns=4):
-    lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    lines.append(f"T {{{title}}} -400 -420 0 0 0.4 0.4 {{}}")
-    lines.append("T {Written by scripts/schematic_ls_lvok.py. Change the script and run it again.} -400 -460 0 0 0.2 0.2 {}")
-    y = -360
-    for note in notes:
-        lines.append(f"T {{{note}}} -400 {y} 0 0 0.2 0.2 {{}}")
-        y += 30
-    y += 20
-    for index, (kind, net) in enumerate(ports, 1):
-        lines.append(f"C {{{kind}.sym}} -400 {y} 0 0 {{name=p{index} lab={net}}}")
-        y += 40
-    label = 0
-    for index, device in enumerate(devices):
-        kind, name, params, nets, comment = device
-        x = (index % columns) * 700
-        y = (index // columns) * 200
-        lines.append("")
-        if kind == "cap":
-            lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} {params} m=1}}")
-        else:
-            model = f"sg13_hv_{kind}"
-            lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} {params} ng=1 m=1 model={model} spiceprefix=X}}")
-        for (pin, dx, dy), net in zip(PINS[kind], nets):
-            label += 1
-            flip = 0 if dx < 0 else 1
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
-        lines.append(f"T {{{comment}}} {x + 50} {y - 20} 0 0 0.2 0.2 {{}}")
-    return "\n".join(lines) + "\n"
+GENERATOR = "scripts/schematic_ls_lvok.py"
 
 
 def level_shifter():
@@ -74,7 +41,7 @@ def level_shifter():
         (c, "Cw2", "value=10f", ["out_b", "vss"], "wire estimate"),
         (c, "Cw3", "value=20f", ["in", "vss"], "wire estimate"),
     ]
-    return emit("1.2 V to 3.3 V level shifter", notes, ports, devices)
+    return emit("1.2 V to 3.3 V level shifter", GENERATOR, notes, ports, [(None, devices)])
 
 
 def lockout():
@@ -102,7 +69,7 @@ def lockout():
         (c, "Cw1", "value=50f", ["lsoff", "vss"], "wire estimate"),
         (c, "Cw2", "value=10f", ["vg", "vss"], "wire estimate"),
     ]
-    return emit("vdd_lv lock-out", notes, ports, devices)
+    return emit("vdd_lv lock-out", GENERATOR, notes, ports, [(None, devices)])
 
 
 if __name__ == "__main__":
