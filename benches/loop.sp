@@ -37,6 +37,11 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-12
 
+* Start Newton near the running core
+* With no guess, no stepping method and not the transient fallback found the operating point
+* at slow_cold once Q1 to Q3 became 112 unit instances.
+.nodeset v(vg)={vdd-1.1} v(vgo)={vdd-1.1} v(vref)=1.2 v(xdut.x)=0.75 v(xdut.y)=0.75 v(xdut.q2)=0.7 v(xdut.vcp)={vdd-1.6}
+
 .control
 set num_threads=1
 save v(vref) v(vg) v(vgo) i(vprobe)

@@ -46,6 +46,11 @@ Icharge 0 atest pwl(0 0 0.5u 0 0.51u 12u 1.5u 12u 1.51u 0)
 
 .options method=gear reltol=1e-4 abstol=1e-12
 
+* Start Newton near the running core
+* With no guess, no stepping method and not the transient fallback found the operating point
+* at slow_cold once Q1 to Q3 became 112 unit instances.
+.nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}
+
 .control
 set num_threads=1
 save v(vdd) v(vref) v(atest) v(xdut.xmacro.vbe) v(xdut.xmacro.xtestmux.ptat)

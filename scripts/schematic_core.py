@@ -106,6 +106,11 @@ def core():
         (p, "MD4", "l=0.5u w=1u", ["vdd", "pd_b", "da", "vdd"], None),
         (n, "MD5", "l=0.5u w=1u", ["nb", "pd", "vss", "vss"], None),
         (n, "MD6", "l=0.5u w=1u", ["ncas", "pd", "vss", "vss"], None),
+        (n, "MD7", "l=0.5u w=1u", ["x", "pd", "vss", "vss"],
+         "holds the diode tops low in power-down, where 108 off npn units left them undefined at -40 C"),
+        (n, "MD8", "l=0.5u w=1u", ["q2", "pd", "vss", "vss"], None),
+        (n, "MD9", "l=0.5u w=1u", ["fa", "pd", "vss", "vss"], None),
+        (n, "MD10", "l=0.5u w=1u", ["fb", "pd", "vss", "vss"], None),
     ]
 
     wires = [("cap", f"Cw{index}", f"value={value}", [net, "vss"], "wire estimate")
