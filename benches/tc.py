@@ -21,6 +21,19 @@ SWEEP_STOP = 125.0
 SWEEP_STEP = 2.5
 SWEEP_SPLIT = 25.0
 
+# A DC temperature sweep with Ia and Ib switched off ran into false solutions, up to 5 mV off
+# VREF at alternate points, while single operating points agreed with each other and with
+# the sweep with the compensation on. The compensation-off curve is therefore made of single
+# operating points every 10 K, and the sweep with it on is checked against single points.
+OFF_EVERY = 4
+CHECK_TEMPERATURES = (SWEEP_START, SWEEP_STOP)
+CHECK_TOLERANCE_V = 50e-6
+# Single operating points start near the running core, as the macro benches do. A sweep gets
+# no such guess, because ngspice took false solutions in a temperature sweep with one.
+NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 "
+           "v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}")
+POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s*$")
+
 # Steps of VREF smaller than this between two sweep points keep the previous slope sign,
 # so solver noise on a flat stretch is not counted as zeros of dVREF/dT.
 NOISE_STEP_V = 0.2e-6
@@ -86,6 +99,26 @@ def parse_wrdata(path, temperatures):
         raise MeasurementError(f"{path} holds a value that is not finite")
     if not np.allclose(table[:, 0], temperatures, rtol=0, atol=1e-6):
         raise MeasurementError(f"{path} was not swept at the expected temperatures")
+    return table[:, 1]
+
+
+def parse_points(text, temperatures, source="the log"):
+    """VREF from the 'point T V' lines of a run of single operating points, in order."""
+    found = []
+    for line in text.splitlines():
+        match = POINT.match(line.strip())
+        if match:
+            fields = match.groups()
+            if not all(NUMBER.fullmatch(field) for field in fields):
+                raise MeasurementError(f"{source} holds a garbled point line: {line.strip()}")
+            found.append([float(field) for field in fields])
+    if len(found) != len(temperatures):
+        raise MeasurementError(f"{source} holds {len(found)} points, not {len(temperatures)}")
+    table = np.array(found)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{source} holds a value that is not finite")
+    if not np.allclose(table[:, 0], temperatures, rtol=0, atol=1e-6):
+        raise MeasurementError(f"{source} was not solved at the expected temperatures")
     return table[:, 1]
 
 
@@ -218,6 +251,44 @@ class Bench:
             data.unlink()
         return temperatures, vref
 
+    def points(self, name, code, comp_off, temperatures):
+        """VREF from a separate operating point at each temperature."""
+        temperatures = [float(value) for value in temperatures]
+        bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
+        lines = [
+            f"tc {name}, code {code:0{BITS}b}, comp {'off' if comp_off else 'on'}, single points",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{self.top}"',
+            f'.include "{FIXTURE}"',
+            f".param {bits} comp_off={int(comp_off)}",
+            ".options reltol=1e-5 vntol=1e-8 abstol=1e-12",
+            NODESET,
+            ".control",
+        ]
+        for temperature in temperatures:
+            lines += [f"option temp={temperature:g}", "op", "let vref_point = v(vref)",
+                      f'echo "point {temperature:g} $&vref_point"', "destroy all"]
+        lines += [".endc", ".end"]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{name}.log"
+
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder)}
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+        if errors:
+            raise MeasurementError(f"ngspice reported '{errors[0]}' on {deck}, see {log}")
+        if done.returncode != 0:
+            raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+        vref = parse_points(text, temperatures, log)
+        if not self.keep:
+            deck.unlink()
+        return np.array(temperatures), vref
+
     def trim_vref(self, code):
         _, vref = self.simulate(f"tc_trim_{code:02d}", code, False, TRIM_TEMP, TRIM_TEMP, 1.0)
         progress(f"code {code} ({code:0{BITS}b}) gives VREF {vref[0]:.6f} V at {TRIM_TEMP:g} C")
@@ -239,6 +310,16 @@ class Bench:
         return temperatures, vref
 
 
+def check_sweep(temperatures, vref, check_temperatures, check_vref, tolerance=CHECK_TOLERANCE_V):
+    """Fail when the sweep strays from single operating points at the check temperatures."""
+    for temperature, expected in zip(check_temperatures, check_vref):
+        swept = np.interp(temperature, temperatures, vref)
+        if abs(swept - expected) > tolerance:
+            raise MeasurementError(f"the sweep gives {swept:.6f} V at {temperature:g} C where a single "
+                                   f"operating point gives {expected:.6f} V")
+    progress(f"sweep agrees with single operating points at {', '.join(f'{t:g}' for t in check_temperatures)} C")
+
+
 def measure_figures(bench, forced_code=None):
     """Trim, sweep with the compensation on and off, and return the figures in print order."""
     if forced_code is None:
@@ -249,12 +330,18 @@ def measure_figures(bench, forced_code=None):
     progress(f"trimmed to code {code} ({code:0{BITS}b})")
 
     temperatures, vref_on = bench.sweep(code, comp_off=False)
-    _, vref_off = bench.sweep(code, comp_off=True)
+    check_t, check_v = bench.points(f"tc_check_{code:02d}", code, False, CHECK_TEMPERATURES)
+    check_sweep(temperatures, vref_on, check_t, check_v)
+
+    off_grid = np.unique(np.append(temperatures[::OFF_EVERY], SWEEP_STOP))
+    off_t, vref_off = bench.points(f"tc_points_{code:02d}_comp_off", code, True, off_grid)
+    progress(f"solved code {code} with comp off at {len(off_t)} points: "
+             f"VREF {vref_off.min():.6f} V to {vref_off.max():.6f} V")
     figures = {
         "code": code,
         "vref_trim_v": vref_trim,
         "box_ppm": box_ppm(temperatures, vref_on),
-        "box_off_ppm": box_ppm(temperatures, vref_off),
+        "box_off_ppm": box_ppm(off_t, vref_off),
         "zeros": count_zeros(vref_on),
     }
     if not all(math.isfinite(value) for value in figures.values()):

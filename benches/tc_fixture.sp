@@ -39,7 +39,3 @@ Catest atest 0 20p
 Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_top
 
-* Start Newton near the running core
-* With no guess, no stepping method and not the transient fallback found the operating point
-* at slow_cold once Q1 to Q3 became 112 unit instances.
-.nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}

@@ -6,13 +6,14 @@ S {}
 E {}
 T {Hot-end injector} -400 -420 0 0 0.4 0.4 {}
 T {Below the knee R3 takes all of the mirrored current and Qa is off. Above it Qa takes the excess, and Qb, Pd and Pm return it into x as Ia.} -400 -360 0 0 0.2 0.2 {}
-T {With comp_off high Noff shorts n, so Ia is exactly zero.} -400 -330 0 0 0.2 0.2 {}
+T {With comp_off high Noff shorts n and Poff shuts the Ia mirror, so Ia is exactly zero.} -400 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=vg}
 C {ipin.sym} -400 -160 0 0 {name=p4 lab=vcp}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=x}
 C {ipin.sym} -400 -80 0 0 {name=p6 lab=comp_off}
+C {ipin.sym} -400 -40 0 0 {name=p7 lab=comp_off_b}
 
 T {PTAT mirror} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=P2 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -77,6 +78,13 @@ C {lab_pin.sym} 1380 0 0 0 {name=l20 sig_type=std_logic lab=comp_off}
 C {lab_pin.sym} 1420 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {W/L 1/0.5: holds n far below a VBE with comp_off high} 1450 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=Poff l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 400 0 0 {name=l45 sig_type=std_logic lab=comp_off_b}
+C {lab_pin.sym} 2120 430 0 1 {name=l46 sig_type=std_logic lab=d}
+C {lab_pin.sym} 2120 400 0 1 {name=l47 sig_type=std_logic lab=vdd}
+T {W/L 1/0.5: ties d to vdd with comp_off high. Left floating, d wandered near a threshold and Pm leaked up to 100 nA into x.} 2150 380 0 0 0.2 0.2 {}
 
 C {capa.sym} 0 440 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 0 410 0 1 {name=l31 sig_type=std_logic lab=x}

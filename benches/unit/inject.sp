@@ -17,6 +17,8 @@ von on_src 0 0
 ron on_src comp_on 1k
 voff off_src 0 {vdd}
 roff off_src comp_off 1k
+ron_b off_src comp_on_b 1k
+roff_b on_src comp_off_b 1k
 
 * Stand in for Q1 with its PTAT current
 xq1 x x 0 0 npn13G2 Nx=1 selft=0
@@ -27,8 +29,8 @@ bq1off vdd x_off i=5u*(temper+273.15)/300.15
 * Meter Ia into each Q1
 vmeter x_cell x 0
 vmeter_off x_cell_off x_off 0
-xdut vdd 0 vg vcp x_cell comp_on bgr_inject
-xdut_off vdd 0 vg vcp x_cell_off comp_off bgr_inject
+xdut vdd 0 vg vcp x_cell comp_on comp_on_b bgr_inject
+xdut_off vdd 0 vg vcp x_cell_off comp_off comp_off_b bgr_inject
 
 .control
 save i(vmeter) i(vmeter_off)
