@@ -108,14 +108,10 @@ def core():
         (n, "MD6", "l=0.5u w=1u", ["ncas", "pd", "vss", "vss"], None),
     ]
 
-    wires = [("cap", f"Cw{index}", f"value={value}", [net, "vss"], "wire estimate")
-             for index, (net, value) in enumerate([("vg", "50f"), ("vcp", "30f"), ("x", "20f"), ("y", "20f"),
-                                                   ("vref", "30f"), ("vgo", "20f"), ("o1", "10f")], 1)]
-
     sections = [("mirror legs", legs), ("bipolars, 1:8", bipolars), ("core resistors, rppd w=1u", resistors),
                 ("op-amp input stage", input_stage), ("folded cascode and PMOS load", fold),
                 ("second stage and compensation", second), ("bias legs", bias),
-                ("power-down switches", power_down), ("wire estimates", wires)]
+                ("power-down switches", power_down)]
     return emit("bgr_core", GENERATOR, notes, ports, sections, columns=8)
 
 
