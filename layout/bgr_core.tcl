@@ -1,0 +1,262 @@
+# Layout of bgr_core
+
+# Unit counts, as in scripts/schematic_core.py
+set Q1_UNITS 12
+set Q2_UNITS [expr {8 * $Q1_UNITS}]
+set Q3_UNITS 4
+set R1_UNITS 6
+set R2_UNITS 44
+set RA_UNITS 7
+set RB_UNITS 43
+set RL_UNITS 23
+set RZ_UNITS 7
+
+# Active npn array, Q1 in its centre, and the dummy ring around it
+set ARRAY_ROWS 8
+set ARRAY_COLUMNS 14
+set Q1_ROWS 2
+
+# rppd units: w and l in um
+set CORE_UNIT {1 7.2}
+set DIVIDER_UNIT {1 50}
+set LOAD_UNIT {0.5 50}
+
+# MOS: name, kind, w, l, drain, gate, source; body follows the group
+set MIRROR_PMOS {
+    {MD1 p 1 0.5 vgo pd_b vdd}
+    {MD2 p 1 0.5 vcp pd_b vdd}
+    {MD3 p 1 0.5 o1 pd_b vdd}
+    {MD4 p 1 0.5 da pd_b vdd}
+    {MPV p 1 8 vcp vcp vdd}
+    {MPNB p 4.8 6 nb vg vdd}
+    {MPNC p 4.8 6 ncas vg vdd}
+    {MP1 p 24 6 m1 vg vdd}
+    {MC1 p 8 1 x vcp m1}
+    {MP2 p 24 6 m2 vg vdd}
+    {MC2 p 8 1 y vcp m2}
+    {MP3 p 24 6 m3 vg vdd}
+    {MC3 p 8 1 vref vcp m3}
+    {MPT p 9.6 6 mt vg vdd}
+    {MCT p 3.2 1 tail vcp mt}
+}
+set LOAD_PMOS {
+    {MPLA p 2 8 da da vdd}
+    {MPLB p 2 8 o1 da vdd}
+    {MPS p 8 8 vgo o1 vdd}
+}
+set NMOS {
+    {MNCA n 4 1 da ncas fa}
+    {MNCB n 4 1 o1 ncas fb}
+    {MNSA n 10 30 fa nb vss}
+    {MNSB n 10 30 fb nb vss}
+    {MNB n 5 30 nb nb vss}
+    {MNV n 5 30 vcp nb vss}
+    {MNNC n 1 24 ncas ncas vss}
+    {MRL n 1 0.5 rl pd_b vss}
+    {MD5 n 1 0.5 nb pd vss}
+    {MD6 n 1 0.5 ncas pd vss}
+}
+# input quad, near row then far row: A B / B A
+set PAIR {36 9}
+set QUAD {
+    {MPA_1 fa x} {MPB_1 fb y}
+    {MPB_2 fb y} {MPA_2 fa x}
+}
+
+# Channel tracks on Metal4, lowest first
+set NETS {vss vbe r2b q2 x y vref r2a rl cz vgo o1 da fa fb nb ncas tail mt m1 m2 m3 vcp vg pd pd_b vdd}
+set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b}
+set TRACK_PITCH 1.0
+set TRACK_WIDTH 0.4
+
+set pdk $::env(PDK_ROOT)/ihp-sg13g2
+
+# Place the kit's npn13G2 cell unchanged
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load bgr_core -silent
+snap internal
+
+# Drawing helpers, in um
+proc grid {value} { return [expr {round($value * 200) / 200.0}] }
+proc um {value} { return "[grid $value]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from metal lo to metal hi, with pads that meet the minimum area
+proc stack {x y lo hi} {
+    for {set level $lo} {$level < $hi} {incr level} {
+        square metal$level $x $y 0.2
+        square metal[expr {$level + 1}] $x $y 0.2
+        square via$level $x $y 0.1
+    }
+}
+
+proc track_y {net} {
+    global NETS TRACK_PITCH
+    set index [lsearch -exact $NETS $net]
+    if {$index < 0} { error "no track for net $net" }
+    return [expr {$index * $TRACK_PITCH}]
+}
+
+# Strap from above the channel: Metal3 down to the net's track
+proc strap_down {net x y lo} {
+    global taps
+    set ty [track_y $net]
+    if {$lo < 3} { stack $x $y $lo 3 }
+    rect metal3 [expr {$x - 0.15}] [expr {$y + 0.15}] [expr {$x + 0.15}] [expr {$ty - 0.15}]
+    square via3 $x $ty 0.1
+    lappend taps($net) $x
+}
+
+# Strap from below the channel: Metal5 up to the net's track
+proc strap_up {net x y lo} {
+    global taps
+    set ty [track_y $net]
+    if {$lo < 5} { stack $x $y $lo 5 }
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    square via4 $x $ty 0.1
+    lappend taps($net) $x
+}
+
+# Put a generated cell's centre at x y
+proc centre {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# hv MOS with its guard ring, gate contacts on both ends
+proc mos {name kind w l x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_hv_${kind}mos $name w $w l $l nf 1 m 1 guard 1
+    centre $name $x $y
+}
+
+# Half widths of a MOS cell: NWell for PMOS, ThickGateOx for NMOS
+proc half_width {kind l} { return [expr {$l / 2.0 + ($kind eq "p" ? 1.47 : 1.12)}] }
+
+# Terminals of a MOS that faces the channel below: drain left, source right, gate on the lower bar.
+# Under 1 um of length the drain and source straps step out to clear the gate strap.
+proc mos_straps {kind w l x y drain gate source {gate_dx 0} {stripe_dx 0}} {
+    set stripe [expr {$l / 2.0 + 0.19}]
+    set via_y [expr {$y - $w / 2.0 + 0.03 + 0.45}]
+    set step [expr {$stripe_dx != 0 ? $stripe_dx : ($l < 1 ? $stripe + 0.3 : $stripe)}]
+    foreach {net side} [list $drain -1 $source 1] {
+        set xs [expr {$x + $side * $stripe}]
+        set xt [expr {$x + $side * $step}]
+        square via2 $xs $via_y 0.1
+        rect metal3 [expr {min($xs, $xt) - 0.15}] [expr {$via_y - 0.15}] [expr {max($xs, $xt) + 0.15}] [expr {$via_y + 0.15}]
+        strap_down $net $xt $via_y 3
+    }
+    set gate_y [expr {$y - $w / 2.0 - 0.22}]
+    # short gates: the kit's gate pads fall under the Metal2 area rule, so lengthen both outwards
+    if {$l < 1} {
+        set bar [expr {$l / 2.0 - 0.11}]
+        rect metal2 [expr {$x - $bar}] [expr {$gate_y - 0.45}] [expr {$x + $bar}] [expr {$gate_y + 0.145}]
+        rect metal2 [expr {$x - $bar}] [expr {$y + $w / 2.0 + 0.075}] [expr {$x + $bar}] [expr {$y + $w / 2.0 + 0.67}]
+    }
+    square via2 [expr {$x + $gate_dx}] $gate_y 0.1
+    strap_down $gate [expr {$x + $gate_dx}] $gate_y 3
+}
+
+# Row of MOS above the channel, outer ring edges on ring_y, rings joined by a Metal1 strip
+proc mos_row {devices x ring_y body} {
+    set first 1
+    foreach device $devices {
+        lassign $device name kind w l drain gate source
+        set half [half_width $kind $l]
+        if {!$first} { set x [expr {$x - ($kind eq "p" ? 1.0 : 0.0)}] }
+        set xc [expr {$x + $half}]
+        set yc [expr {$ring_y + $w / 2.0 + 0.67}]
+        mos $name $kind $w $l $xc $yc
+        mos_straps $kind $w $l $xc $yc $drain $gate $source
+        ring_stubs $xc $l $ring_y
+        if {$first} {
+            set start [expr {$xc - $l / 2.0 - 0.78}]
+            strap_down $body [expr {$xc - $l / 2.0 - 1.1}] [expr {$ring_y - 0.55}] 1
+            set first 0
+        }
+        set x [expr {$xc + $half}]
+        set stop [expr {$xc + $l / 2.0 + 0.78}]
+    }
+    rect metal1 [expr {$start - 0.6}] [expr {$ring_y - 0.8}] $stop [expr {$ring_y - 0.3}]
+    return $x
+}
+
+# Join a guard ring to the strip below it at its corners only: a wide ring side next to the gate pad breaks M1.e
+proc ring_stubs {xc l ring_y} {
+    foreach side {-1 1} {
+        set outer [expr {$xc + $side * ($l / 2.0 + 0.78)}]
+        rect metal1 $outer [expr {$ring_y - 0.8}] [expr {$outer - $side * 0.16}] [expr {$ring_y + 0.16}]
+    }
+}
+
+set channel_top [expr {([llength $NETS] - 1) * $TRACK_PITCH}]
+set upper_ring [expr {$channel_top + 2.0}]
+set lower_edge -2.0
+
+# Mirror legs, bias legs and power-down switches
+set x 0.0
+set x [mos_row $MIRROR_PMOS $x $upper_ring vdd]
+
+# Input quad in its own well on tail
+set x [expr {$x + 2.0}]
+lassign $PAIR pair_w pair_l
+set half [half_width p $pair_l]
+set height [expr {$pair_w + 2 * 1.36}]
+set near_y [expr {$upper_ring + $pair_w / 2.0 + 0.67}]
+set far_y [expr {$near_y + $height - 1.0}]
+set quad_start [expr {$x + $half - $pair_l / 2.0 - 0.78}]
+foreach column {0 1} {
+    set xc [expr {$x + $half + $column * (2 * $half - 1.0)}]
+    lassign [lindex $QUAD $column] name drain gate
+    mos $name p $pair_w $pair_l $xc $near_y
+    mos_straps p $pair_w $pair_l $xc $near_y $drain $gate tail
+    lassign [lindex $QUAD [expr {$column + 2}]] name drain gate
+    mos $name p $pair_w $pair_l $xc $far_y
+    # far row: straps pass between the near device's own straps
+    mos_straps p $pair_w $pair_l $xc $far_y $drain $gate tail 2.0 3.0
+    ring_stubs $xc $pair_l $upper_ring
+    ring_stubs $xc $pair_l [expr {$far_y - $pair_w / 2.0 - 0.67}]
+}
+set x [expr {$xc + $half}]
+rect metal1 [expr {$quad_start - 0.6}] [expr {$upper_ring - 0.8}] [expr {$xc + $pair_l / 2.0 + 0.78}] [expr {$upper_ring - 0.3}]
+strap_down tail [expr {$quad_start - 0.32}] [expr {$upper_ring - 0.55}] 1
+
+# Folded-cascode load and second stage
+set x [expr {$x + 2.0}]
+set x [mos_row $LOAD_PMOS $x $upper_ring vdd]
+
+# NMOS of the op-amp and bias
+set x [expr {$x + 2.5}]
+set x [mos_row $NMOS $x $upper_ring vss]
+set upper_end $x
+
+# Tracks and port labels
+foreach net $NETS {
+    if {![info exists taps($net)]} { continue }
+    set ty [track_y $net]
+    set x1 [expr {min([tcl::mathfunc::min {*}$taps($net)], 0.0) - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.3}]
+    rect metal4 $x1 [expr {$ty - $TRACK_WIDTH / 2}] $x2 [expr {$ty + $TRACK_WIDTH / 2}]
+    if {[lsearch -exact $PORTS $net] >= 0} {
+        box [um $x1] [um [expr {$ty - 0.1}]] [um [expr {$x1 + 0.2}]] [um [expr {$ty + 0.1}]]
+        label $net center metal4
+    }
+}
+
+# Write the GDS
+select top cell
+file mkdir build/layout
+gds write build/layout/bgr_core.gds
+puts "bgr_core: wrote build/layout/bgr_core.gds"
+quit -noprompt
