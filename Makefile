@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist test tt signoff units r7 plots clean
+.PHONY: all netlist layout test tt signoff units r7 plots clean
 
 all: netlist
 
@@ -21,6 +21,22 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# bgr_core drawn by Magic, then EXTBlock over its rppd units, which Magic does not write
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/bgr_core.gds
+
+build/layout/bgr_core.gds: layout/bgr_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log >&2; exit 1; }
+	@grep -q '^bgr_core: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log >&2; rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# picture of the drawn core for the documentation
+doc/bgr_core_layout.png: build/layout/bgr_core.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@ $(PDK_ROOT)
 
 test: netlist
 	python3 -m pytest -v tests

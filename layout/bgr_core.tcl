@@ -241,11 +241,209 @@ set x [expr {$x + 2.5}]
 set x [mos_row $NMOS $x $upper_ring vss]
 set upper_end $x
 
+# npn13G2 cell: pitch where the pSD of neighbours abuts, pads relative to the emitter centre
+set NPN_PITCH_X 6.7
+set NPN_PITCH_Y 7.11
+set NPN_TOP 3.78
+
+# One npn unit. Collector and base go to column tracks over Metal2 stubs, the emitter to its row line.
+proc npn {x y collector base track_c track_b} {
+    box 0 0 0 0
+    getcell npn13G2 child 0 0 parent [um $x] [um $y]
+    if {$collector eq "vss"} {
+        # dummy: collector, base and emitter shorted
+        rect metal1 [expr {$x - 0.35}] [expr {$y + 0.77}] [expr {$x + 0.35}] [expr {$y + 1.01}]
+    }
+    if {$collector eq $base} {
+        rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+    }
+    if {$collector ne "vss"} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y + 1.01}] [expr {$x + 0.2}] [expr {$y + 1.45}]
+        square via1 $x [expr {$y + 1.275}] 0.1
+        rect metal2 [expr {min($x, $track_c) - 0.2}] [expr {$y + 1.1}] [expr {max($x, $track_c) + 0.2}] [expr {$y + 1.45}]
+        square via2 $track_c [expr {$y + 1.275}] 0.1
+    }
+    if {$collector ne $base} {
+        set xb [expr {$x - 0.6}]
+        rect metal1 [expr {$xb - 0.2}] [expr {$y - 1.45}] [expr {$xb + 0.2}] [expr {$y - 1.02}]
+        square via1 $xb [expr {$y - 1.275}] 0.1
+        rect metal2 [expr {min($xb, $track_b) - 0.2}] [expr {$y - 1.45}] [expr {max($xb, $track_b) + 0.2}] [expr {$y - 1.1}]
+        square via2 $track_b [expr {$y - 1.275}] 0.1
+    }
+}
+
+# Common-centroid npn array: Q1 in the centre, Q3 at the corners of the active units, Q2 around, dummies outside
+proc npn_array {x0 top} {
+    global ARRAY_ROWS ARRAY_COLUMNS Q1_UNITS Q1_ROWS Q3_UNITS NPN_PITCH_X NPN_PITCH_Y NPN_TOP
+    if {$Q3_UNITS != 4} { error "Q3 must have 4 units, one a corner" }
+    set rows [expr {$ARRAY_ROWS + 2}]
+    set columns [expr {$ARRAY_COLUMNS + 2}]
+    set q1_columns [expr {$Q1_UNITS / $Q1_ROWS}]
+    set q1_row [expr {($rows - $Q1_ROWS) / 2}]
+    set q1_column [expr {($columns - $q1_columns) / 2}]
+    set y0 [expr {$top - $NPN_TOP - ($rows - 1) * $NPN_PITCH_Y}]
+    set corners [list 1 [expr {$columns - 2}]]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$x0 + $column * $NPN_PITCH_X}]
+        set left [expr {$x - 2.2}]
+        set right [expr {$x + 2.2}]
+        set middle [expr {$x - 1.4}]
+        unset -nocomplain lowest
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [expr {$y0 + $row * $NPN_PITCH_Y}]
+            set edge [expr {$row == 0 || $row == $rows - 1 || $column == 0 || $column == $columns - 1}]
+            set q1 [expr {$row >= $q1_row && $row < $q1_row + $Q1_ROWS && $column >= $q1_column && $column < $q1_column + $q1_columns}]
+            set q3 [expr {($row == 1 || $row == $rows - 2) && $column in $corners}]
+            if {$edge} {
+                npn $x $y vss vss 0 0
+            } elseif {$q3} {
+                npn $x $y r2b vbe $left $middle
+                foreach {net track} [list r2b $left vbe $middle] {
+                    if {![info exists lowest($net)]} { set lowest($net) [list $track $y] }
+                }
+            } elseif {$q1} {
+                npn $x $y x x $left 0
+                if {![info exists lowest(x)]} { set lowest(x) [list $left $y] }
+            } else {
+                npn $x $y q2 q2 $right 0
+                if {![info exists lowest(q2)]} { set lowest(q2) [list $right $y] }
+            }
+        }
+        # column tracks on Metal3, then up to the channel
+        foreach net [array names lowest] {
+            lassign $lowest($net) xt yt
+            rect metal3 [expr {$xt - 0.15}] [expr {$yt - 1.45}] [expr {$xt + 0.15}] [expr {$top + 0.6}]
+            strap_up $net $xt [expr {$top + 0.4}] 3
+        }
+    }
+    # emitter row lines, joined at both sides
+    set x1 [expr {$x0 - 3.35 - 1.0}]
+    set x2 [expr {$x0 + ($columns - 1) * $NPN_PITCH_X + 3.35 + 1.0}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $NPN_PITCH_Y}]
+        rect metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    }
+    foreach x [list $x1 $x2] {
+        rect metal2 [expr {$x - 0.4}] [expr {$y0 - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.6}]
+        strap_up vss $x [expr {$top + 0.4}] 2
+    }
+    return $x2
+}
+
+# Terminal of a resistor unit on one side: Metal1 from the head outwards, via point returned
+proc resistor_end {x pad_y side half} {
+    rect metal1 [expr {$x - $half}] [expr {$pad_y - $side * 0.08}] [expr {$x + $half}] [expr {$pad_y + $side * 0.45}]
+    return [expr {$pad_y + $side * 0.25}]
+}
+
+# Row of rppd units from one generated cell. pattern holds a chain letter a slot (D for a dummy on vss);
+# chains maps a letter to its first and last net. The majority chain hops on Metal2, the others on Metal3.
+proc resistor_row {name unit pattern chains x_left top} {
+    lassign $unit w l
+    set count [llength $pattern]
+    set pitch [expr {$w + 0.48}]
+    set half [expr {$w / 2.0 - 0.02}]
+    set xc [expr {$x_left + ($count - 1) * $pitch / 2.0 + $w / 2.0 + 0.44}]
+    set yc [expr {$top - $l / 2.0 - 0.61}]
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l m 1 nx $count bar 0 guard 0 vias 0
+    centre $name $xc $yc
+    set pad(1) [expr {$yc + $l / 2.0 + 0.28}]
+    set pad(-1) [expr {$yc - $l / 2.0 - 0.28}]
+    set counts {}
+    foreach letter $pattern { dict incr counts $letter }
+    set majority [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
+    for {set slot 0} {$slot < $count} {incr slot} {
+        set x($slot) [expr {$xc + ($slot - ($count - 1) / 2.0) * $pitch}]
+        set letter [lindex $pattern $slot]
+        if {$letter eq "D"} {
+            set top_via [resistor_end $x($slot) $pad(1) 1 $half]
+            set bottom_via [resistor_end $x($slot) $pad(-1) -1 $half]
+            square via1 $x($slot) $top_via 0.1
+            square via1 $x($slot) $bottom_via 0.1
+            rect metal2 [expr {$x($slot) - 0.15}] [expr {$bottom_via - 0.15}] [expr {$x($slot) + 0.15}] [expr {$top_via + 0.15}]
+            strap_up vss $x($slot) $top_via 2
+        } else {
+            lappend slots($letter) $slot
+        }
+    }
+    dict for {letter ends} $chains {
+        lassign $ends first last
+        set side 1
+        set previous ""
+        foreach slot $slots($letter) {
+            set entry [resistor_end $x($slot) $pad($side) $side $half]
+            if {$previous eq ""} {
+                strap_up $first $x($slot) $entry 1
+            } elseif {$slot == $previous + 1} {
+                rect metal1 [expr {$x($previous) - $half}] [expr {$pad($side) - $side * 0.08}] [expr {$x($slot) + $half}] [expr {$pad($side) + $side * 0.45}]
+            } else {
+                set level [expr {$letter eq $majority ? 2 : 3}]
+                set hop [expr {$pad($side) + $side * ($level == 2 ? 1.0 : 1.8)}]
+                foreach end [list $previous $slot] {
+                    stack $x($end) $entry 1 $level
+                    rect metal$level [expr {$x($end) - 0.15}] $entry [expr {$x($end) + 0.15}] [expr {$hop + $side * 0.15}]
+                }
+                rect metal$level $x($previous) [expr {$hop - 0.15}] $x($slot) [expr {$hop + 0.15}]
+            }
+            set side [expr {-$side}]
+            set exit [resistor_end $x($slot) $pad($side) $side $half]
+            set previous $slot
+        }
+        strap_up $last $x($previous) $exit 1
+    }
+    return [expr {$xc + ($count - 1) * $pitch / 2.0 + $w / 2.0 + 0.44}]
+}
+
+# Interleave a minority chain evenly into a majority chain, dummies at both ends
+proc interleave {minority many majority most} {
+    set total [expr {$many + $most}]
+    set pattern [lrepeat $total $majority]
+    for {set index 0} {$index < $many} {incr index} {
+        lset pattern [expr {int(($index + 0.5) * $total / $many)}] $minority
+    }
+    return [list D {*}$pattern D]
+}
+
+# Core resistors: R1 spread through R2
+set x 0.0
+set pattern [interleave A $R1_UNITS B $R2_UNITS]
+set x [resistor_row RCORE $CORE_UNIT $pattern {A {y q2} B {vref r2a}} $x [expr {$lower_edge - 1.0}]]
+
+# npn array
+set x [expr {$x + 4.0}]
+set x [npn_array [expr {$x + 3.35}] $lower_edge]
+
+# Divider of the VBE multiplier: Ra spread through Rb
+set x [expr {$x + 3.0}]
+set pattern [interleave A $RA_UNITS B $RB_UNITS]
+set x [resistor_row RDIV $DIVIDER_UNIT $pattern {A {r2b vbe} B {vbe vss}} $x [expr {$lower_edge - 1.0}]]
+
+# Second-stage load and nulling resistor
+set x [expr {$x + 3.0}]
+set pattern [list D {*}[lrepeat $RL_UNITS A] {*}[lrepeat $RZ_UNITS B] D]
+set x [resistor_row RLOAD $LOAD_UNIT $pattern {A {vgo rl} B {cz o1}} $x [expr {$lower_edge - 1.0}]]
+
+# Miller capacitor: bottom plate (Metal5) to cz, top plate (TopMetal1) to vgo through an island of Metal5
+set x [expr {$x + 3.0}]
+set cap_x [expr {$x + 15.6}]
+set cap_y [expr {$lower_edge - 1.0 - 15.6}]
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim CC w 30 l 30
+centre CC $cap_x $cap_y
+strap_up cz [expr {$cap_x - 10.0}] [expr {$cap_y + 15.3}] 5
+set island_x [expr {$cap_x + 10.0}]
+set island_y [expr {$cap_y + 17.5}]
+rect metal6 [expr {$island_x - 0.82}] [expr {$cap_y + 14.0}] [expr {$island_x + 0.82}] [expr {$island_y + 0.82}]
+square metal5 $island_x $island_y 0.5
+square via5 $island_x $island_y 0.31
+strap_up vgo $island_x $island_y 5
+
 # Tracks and port labels
 foreach net $NETS {
     if {![info exists taps($net)]} { continue }
     set ty [track_y $net]
-    set x1 [expr {min([tcl::mathfunc::min {*}$taps($net)], 0.0) - 0.3}]
+    set x1 [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.3}]
     rect metal4 $x1 [expr {$ty - $TRACK_WIDTH / 2}] $x2 [expr {$ty + $TRACK_WIDTH / 2}]
     if {[lsearch -exact $PORTS $net] >= 0} {
