@@ -2,8 +2,8 @@ Drawn bandgap core with its start-up cell and the trim ladder at code 100000
 .include build/netlist/bgr_startup.spice
 .include build/netlist/bgr_trim.spice
 
-* supply and enable
-vsupply vdd 0 {vdd}
+* supply ramp and enable
+vsupply vdd 0 pwl(0 0 1u {vdd})
 vpd pd_src 0 0
 rpd pd_src pd 1k
 
@@ -19,8 +19,10 @@ cload vref 0 5p
 
 .control
 set num_threads=1
-op
-let vref_v = v(vref)
-print vref_v
+save vref
+* Power up from zero instead of solving an operating point: the extracted npn13G2 units
+* carry no selft=0, and their self-heating gives NaN at zero current, which stops Newton.
+tran 10n 30u uic
+meas tran vref_v find v(vref) at=30u
 .endc
 .end
