@@ -1,6 +1,6 @@
 # Layout of bgr_core
 
-# Unit counts, as in scripts/schematic_core.py
+# Take the unit counts from scripts/schematic_core.py
 set Q1_UNITS 12
 set Q2_UNITS [expr {8 * $Q1_UNITS}]
 set Q3_UNITS 4
@@ -11,59 +11,58 @@ set RB_UNITS 43
 set RL_UNITS 23
 set RZ_UNITS 7
 
-# Active npn array, Q1 in its centre, and the dummy ring around it
+# Arrange the active npn units 8 by 14 with Q1 as 2 rows in the centre, plus a ring of dummies
 set ARRAY_ROWS 8
 set ARRAY_COLUMNS 14
 set Q1_ROWS 2
 
-# rppd units: w and l in um
-set CORE_UNIT {1 7.2}
-set DIVIDER_UNIT {1 50}
-set LOAD_UNIT {0.5 50}
+# Size the rppd units, w and l in um
+set CORE_UNIT {1 7.2}     ;# R1 and R2: one unit, so their ratio tracks
+set DIVIDER_UNIT {1 50}   ;# Ra and Rb: 1.5 uA of the output leg in little area
+set LOAD_UNIT {0.5 50}    ;# RL and Rz: 590k and 180k in few squares of area
 
-# MOS: name, kind, w, l, drain, gate, source; body follows the group
-set MIRROR_PMOS {
-    {MD1 p 1 0.5 vgo pd_b vdd}
-    {MD2 p 1 0.5 vcp pd_b vdd}
-    {MD3 p 1 0.5 o1 pd_b vdd}
-    {MD4 p 1 0.5 da pd_b vdd}
-    {MPV p 1 8 vcp vcp vdd}
-    {MPNB p 4.8 6 nb vg vdd}
-    {MPNC p 4.8 6 ncas vg vdd}
-    {MP1 p 24 6 m1 vg vdd}
-    {MC1 p 8 1 x vcp m1}
-    {MP2 p 24 6 m2 vg vdd}
-    {MC2 p 8 1 y vcp m2}
-    {MP3 p 24 6 m3 vg vdd}
-    {MC3 p 8 1 vref vcp m3}
-    {MPT p 9.6 6 mt vg vdd}
-    {MCT p 3.2 1 tail vcp mt}
-}
-set LOAD_PMOS {
-    {MPLA p 2 8 da da vdd}
-    {MPLB p 2 8 o1 da vdd}
-    {MPS p 8 8 vgo o1 vdd}
-}
-set NMOS {
-    {MNCA n 4 1 da ncas fa}
-    {MNCB n 4 1 o1 ncas fb}
-    {MNSA n 10 30 fa nb vss}
-    {MNSB n 10 30 fb nb vss}
-    {MNB n 5 30 nb nb vss}
-    {MNV n 5 30 vcp nb vss}
-    {MNNC n 1 24 ncas ncas vss}
-    {MRL n 1 0.5 rl pd_b vss}
-    {MD5 n 1 0.5 nb pd vss}
-    {MD6 n 1 0.5 ncas pd vss}
-}
-# input quad, near row then far row: A B / B A
-set PAIR {36 9}
+# List the MOS as name, kind, w, l, drain, gate, source; the body is the group's
+proc device {group args} { lappend ::$group $args }
+
+device MIRROR_PMOS MD1 p 1 0.5 vgo pd_b vdd     ;# small: only leakage paths in power-down
+device MIRROR_PMOS MD2 p 1 0.5 vcp pd_b vdd     ;# as MD1
+device MIRROR_PMOS MD3 p 1 0.5 o1 pd_b vdd      ;# as MD1
+device MIRROR_PMOS MD4 p 1 0.5 da pd_b vdd      ;# as MD1
+device MIRROR_PMOS MPV p 1 8 vcp vcp vdd        ;# 1/8 at 1 uA: vcp 1.45 V below vdd
+device MIRROR_PMOS MPNB p 4.8 6 nb vg vdd       ;# 0.2 of a leg unit, 1 uA
+device MIRROR_PMOS MP1 p 24 6 m1 vg vdd         ;# 144 um2 for 0.25% current sigma
+device MIRROR_PMOS MP2 p 24 6 m2 vg vdd         ;# matched to MP1, beside it
+device MIRROR_PMOS MP3 p 24 6 m3 vg vdd         ;# output leg, matched to MP1
+device MIRROR_PMOS MPT p 9.6 6 mt vg vdd        ;# tail, 0.4 of a leg unit, 2 uA
+device MIRROR_PMOS MPNC p 4.8 6 ncas vg vdd     ;# as MPNB
+device MIRROR_PMOS MC1 p 8 1 x vcp m1           ;# 8/1 cascode holds m1 against x, y and vref
+device MIRROR_PMOS MC2 p 8 1 y vcp m2           ;# as MC1
+device MIRROR_PMOS MC3 p 8 1 vref vcp m3        ;# as MC1
+device MIRROR_PMOS MCT p 3.2 1 tail vcp mt      ;# tail cascode, 0.4 of MC1
+
+device LOAD_PMOS MPLA p 2 8 da da vdd           ;# 2/8 at 1 uA: low gm/Id, 0.17 mV at the input
+device LOAD_PMOS MPLB p 2 8 o1 da vdd           ;# matched to MPLA, beside it
+device LOAD_PMOS MPS p 8 8 vgo o1 vdd           ;# 4x MPLB: 4 uA at zero systematic offset
+
+device NMOS MNCA n 4 1 da ncas fa               ;# 4/1 fold cascode, low VGS
+device NMOS MNCB n 4 1 o1 ncas fb               ;# matched to MNCA, beside it
+device NMOS MNSA n 10 30 fa nb vss              ;# 10/30 sink: 300 um2, 0.2 mV at the input
+device NMOS MNSB n 10 30 fb nb vss              ;# matched to MNSA, beside it
+device NMOS MNB n 5 30 nb nb vss                ;# half of a sink
+device NMOS MNV n 5 30 vcp nb vss               ;# as MNB
+device NMOS MNNC n 1 24 ncas ncas vss           ;# 1/24 at 1 uA: ncas 1.36 V
+device NMOS MRL n 1 0.5 rl pd_b vss             ;# opens the load in power-down
+device NMOS MD5 n 1 0.5 nb pd vss               ;# small: only leakage paths in power-down
+device NMOS MD6 n 1 0.5 ncas pd vss             ;# as MD5
+
+# Cross-couple the input pair, near row then far row: A B / B A
+set PAIR {36 9}           ;# w and l: 648 um2 a side for 0.18 mV
 set QUAD {
     {MPA_1 fa x} {MPB_1 fb y}
     {MPB_2 fb y} {MPA_2 fa x}
 }
 
-# Channel tracks on Metal4, lowest first
+# Give each net a track on Metal4, lowest first
 set NETS {vss vbe r2b q2 x y vref r2a rl cz vgo o1 da fa fb nb ncas tail mt m1 m2 m3 vcp vg pd pd_b vdd}
 set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b}
 set TRACK_PITCH 1.0
@@ -77,7 +76,7 @@ gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load bgr_core -silent
 snap internal
 
-# Drawing helpers, in um
+# Draw in um on the 5 nm grid
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
 proc um {value} { return "[grid $value]um" }
 
@@ -204,11 +203,12 @@ set channel_top [expr {([llength $NETS] - 1) * $TRACK_PITCH}]
 set upper_ring [expr {$channel_top + 2.0}]
 set lower_edge -2.0
 
-# Mirror legs, bias legs and power-down switches
+# Draw the mirror legs, bias legs and power-down switches
+puts "bgr_core: drawing the MOS row"
 set x 0.0
 set x [mos_row $MIRROR_PMOS $x $upper_ring vdd]
 
-# Input quad in its own well on tail
+# Draw the input quad in its own well on tail
 set x [expr {$x + 2.0}]
 lassign $PAIR pair_w pair_l
 set half [half_width p $pair_l]
@@ -232,11 +232,11 @@ set x [expr {$xc + $half}]
 rect metal1 [expr {$quad_start - 0.6}] [expr {$upper_ring - 0.8}] [expr {$xc + $pair_l / 2.0 + 0.78}] [expr {$upper_ring - 0.3}]
 strap_down tail [expr {$quad_start - 0.32}] [expr {$upper_ring - 0.55}] 1
 
-# Folded-cascode load and second stage
+# Draw the folded-cascode load and the second stage
 set x [expr {$x + 2.0}]
 set x [mos_row $LOAD_PMOS $x $upper_ring vdd]
 
-# NMOS of the op-amp and bias
+# Draw the NMOS of the op-amp and the bias
 set x [expr {$x + 2.5}]
 set x [mos_row $NMOS $x $upper_ring vss]
 set upper_end $x
@@ -405,26 +405,27 @@ proc interleave {minority many majority most} {
     return [list D {*}$pattern D]
 }
 
-# Core resistors: R1 spread through R2
+# Spread R1 through R2
+puts "bgr_core: drawing the resistor rows, the npn array and the capacitor"
 set x 0.0
 set pattern [interleave A $R1_UNITS B $R2_UNITS]
 set x [resistor_row RCORE $CORE_UNIT $pattern {A {y q2} B {vref r2a}} $x [expr {$lower_edge - 1.0}]]
 
-# npn array
+# Draw the npn array
 set x [expr {$x + 4.0}]
 set x [npn_array [expr {$x + 3.35}] $lower_edge]
 
-# Divider of the VBE multiplier: Ra spread through Rb
+# Spread Ra through Rb, the divider of the VBE multiplier
 set x [expr {$x + 3.0}]
 set pattern [interleave A $RA_UNITS B $RB_UNITS]
 set x [resistor_row RDIV $DIVIDER_UNIT $pattern {A {r2b vbe} B {vbe vss}} $x [expr {$lower_edge - 1.0}]]
 
-# Second-stage load and nulling resistor
+# Draw the second-stage load and the nulling resistor
 set x [expr {$x + 3.0}]
 set pattern [list D {*}[lrepeat $RL_UNITS A] {*}[lrepeat $RZ_UNITS B] D]
 set x [resistor_row RLOAD $LOAD_UNIT $pattern {A {vgo rl} B {cz o1}} $x [expr {$lower_edge - 1.0}]]
 
-# Miller capacitor: bottom plate (Metal5) to cz, top plate (TopMetal1) to vgo through an island of Metal5
+# Join the Miller capacitor's bottom plate (Metal5) to cz and its top plate (TopMetal1) to vgo through an island of Metal5
 set x [expr {$x + 3.0}]
 set cap_x [expr {$x + 15.6}]
 set cap_y [expr {$lower_edge - 1.0 - 15.6}]
@@ -439,7 +440,7 @@ square metal5 $island_x $island_y 0.5
 square via5 $island_x $island_y 0.31
 strap_up vgo $island_x $island_y 5
 
-# Tracks and port labels
+# Draw the tracks and label the ports
 foreach net $NETS {
     if {![info exists taps($net)]} { continue }
     set ty [track_y $net]
