@@ -316,18 +316,32 @@ proc npn_array {x0 top} {
             strap_up $net $xt [expr {$top + 0.4}] 3
         }
     }
-    # emitter row lines, joined at both sides
-    set x1 [expr {$x0 - 3.35 - 1.0}]
-    set x2 [expr {$x0 + ($columns - 1) * $NPN_PITCH_X + 3.35 + 1.0}]
+    # emitter row lines, joined at both sides over the substrate ring
+    set x1 [expr {$x0 - 3.35 - 1.2}]
+    set x2 [expr {$x0 + ($columns - 1) * $NPN_PITCH_X + 3.35 + 1.2}]
+    set bottom [expr {$y0 - 3.33 - 1.2}]
+    tie_ring $x1 $bottom $x2 [expr {$top + 1.2}]
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $NPN_PITCH_Y}]
         rect metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+        square via1 $x1 $y 0.1
+        square via1 $x2 $y 0.1
     }
     foreach x [list $x1 $x2] {
         rect metal2 [expr {$x - 0.4}] [expr {$y0 - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.6}]
         strap_up vss $x [expr {$top + 0.4}] 2
     }
     return $x2
+}
+
+# Substrate ring, contacted all round, centred on the given rectangle
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {layer half} {ptap 0.3 ptapc 0.15 metal1 0.2} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
 }
 
 # Terminal of a resistor unit on one side: Metal1 from the head outwards, via point returned
