@@ -140,6 +140,8 @@ proc mos {name kind w l x y} {
     centre $name $x $y
 }
 
+# The kit's generator puts, from the device centre, the drain and source stripes at l/2 + 0.19 um,
+# the gate pads at w/2 + 0.22 um and the guard ring's outer edge at l/2 + 0.78 um and w/2 + 0.67 um.
 # Half widths of a MOS cell: NWell for PMOS, ThickGateOx for NMOS
 proc half_width {kind l} { return [expr {$l / 2.0 + ($kind eq "p" ? 1.47 : 1.12)}] }
 
@@ -239,7 +241,6 @@ set x [mos_row $LOAD_PMOS $x $upper_ring vdd]
 # Draw the NMOS of the op-amp and the bias
 set x [expr {$x + 2.5}]
 set x [mos_row $NMOS $x $upper_ring vss]
-set upper_end $x
 
 # npn13G2 cell: pitch where the pSD of neighbours abuts, pads relative to the emitter centre
 set NPN_PITCH_X 6.7
