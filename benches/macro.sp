@@ -56,7 +56,7 @@ set num_threads=1
 save v(vdd) v(vref) v(atest) v(xdut.xmacro.vbe) v(xdut.xmacro.xtestmux.ptat)
 + v(xdut.xmacro.sel_vbe) v(xdut.xmacro.sel_vbe_b) v(xdut.xmacro.sel_ptat) v(xdut.xmacro.sel_ptat_b)
 + v(xdut.xmacro.sel_vref) v(xdut.xmacro.sel_vref_b) v(xdut.xmacro.comp_off)
-+ v(xdut.xmacro.xinject.n) v(xdut.xmacro.xextract.h)
++ v(xdut.xmacro.xinject.ia) v(xdut.xmacro.xextract.ib)
 
 echo macro: transient from power-down through the test sequence
 tran 10n 235u 0 50n
@@ -130,8 +130,8 @@ if abs(atest_vref_err_mv) > 1
 end
 
 echo macro: curvature currents off
-meas tran inject_node find v(xdut.xmacro.xinject.n) at=184u > /dev/null
-meas tran extract_node find v(xdut.xmacro.xextract.h) at=184u > /dev/null
+meas tran inject_node find v(xdut.xmacro.xinject.ia) at=184u > /dev/null
+meas tran extract_node find vdd - v(xdut.xmacro.xextract.ib) at=184u > /dev/null
 meas tran vref_comp_off_v find v(vref) at=184u
 let comp_off_node_mv = (inject_node + extract_node + abs(inject_node - extract_node)) / 2 * 1000
 let vref_comp_shift_mv = (vref_comp_off_v - source_vref) * 1000

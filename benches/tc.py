@@ -32,7 +32,11 @@ CHECK_TOLERANCE_V = 50e-6
 # no such guess, because ngspice took false solutions in a temperature sweep with one.
 NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 "
            "v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}")
-POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s*$")
+POINT = re.compile(r"^point\s+(\S+)(?:\s+(\S+))?\s*$")
+# Retries of a failed operating point: without the guess and with gmin stepping, then with both.
+# A sweep starts without the guess, which led ngspice into false solutions in a sweep.
+POINT_ATTEMPTS = ((True, ""), (False, "gminsteps=10"), (True, "gminsteps=10"))
+SWEEP_ATTEMPTS = ((False, ""), (False, "gminsteps=10"), (True, "gminsteps=10"))
 
 # Steps of VREF smaller than this between two sweep points keep the previous slope sign,
 # so solver noise on a flat stretch is not counted as zeros of dVREF/dT.
@@ -103,23 +107,26 @@ def parse_wrdata(path, temperatures):
 
 
 def parse_points(text, temperatures, source="the log"):
-    """VREF from the 'point T V' lines of a run of single operating points, in order."""
-    found = []
+    """VREF of each solved point from the 'point T V' lines of a run, keyed by temperature.
+
+    A point whose operating point failed prints its temperature alone and is left out.
+    """
+    solved, seen = {}, []
     for line in text.splitlines():
         match = POINT.match(line.strip())
-        if match:
-            fields = match.groups()
-            if not all(NUMBER.fullmatch(field) for field in fields):
-                raise MeasurementError(f"{source} holds a garbled point line: {line.strip()}")
-            found.append([float(field) for field in fields])
-    if len(found) != len(temperatures):
-        raise MeasurementError(f"{source} holds {len(found)} points, not {len(temperatures)}")
-    table = np.array(found)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{source} holds a value that is not finite")
-    if not np.allclose(table[:, 0], temperatures, rtol=0, atol=1e-6):
-        raise MeasurementError(f"{source} was not solved at the expected temperatures")
-    return table[:, 1]
+        if not match:
+            continue
+        temperature, value = match.groups()
+        if not NUMBER.fullmatch(temperature) or (value and not NUMBER.fullmatch(value)):
+            raise MeasurementError(f"{source} holds a garbled point line: {line.strip()}")
+        seen.append(float(temperature))
+        if value:
+            if not math.isfinite(float(value)):
+                raise MeasurementError(f"{source} holds a value that is not finite")
+            solved[float(temperature)] = float(value)
+    if len(seen) != len(temperatures) or not np.allclose(seen, temperatures, rtol=0, atol=1e-6):
+        raise MeasurementError(f"{source} did not visit the expected temperatures")
+    return {t: solved[s] for t, s in zip(temperatures, seen) if s in solved}
 
 
 def box_ppm(temperatures, vref, reference=TRIM_TEMP):
@@ -201,7 +208,7 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
 
-    def write_deck(self, name, code, comp_off, start, stop, step):
+    def write_deck(self, name, code, comp_off, start, stop, step, guess=False, options=""):
         bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
         lines = [
             f"tc {name}, code {code:0{BITS}b}, comp {'off' if comp_off else 'on'}",
@@ -212,7 +219,8 @@ class Bench:
             f".param {bits} comp_off={int(comp_off)}",
             # Tighten the Newton tolerances, because the default reltol lets VREF wander by
             # hundreds of microvolts between neighbouring points of a temperature sweep.
-            ".options reltol=1e-5 vntol=1e-8 abstol=1e-12",
+            f".options reltol=1e-5 vntol=1e-8 abstol=1e-12 {options}",
+            NODESET if guess else "",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -226,13 +234,25 @@ class Bench:
         return deck
 
     def simulate(self, name, code, comp_off, start, stop, step):
+        """A DC temperature sweep, retried with other starting aids where its operating point fails."""
+        failures = []
+        for attempt, (guess, options) in enumerate(SWEEP_ATTEMPTS, start=1):
+            try:
+                return self.simulate_once(name, code, comp_off, start, stop, step, guess, options)
+            except MeasurementError as error:
+                failures.append(str(error))
+                if attempt < len(SWEEP_ATTEMPTS):
+                    progress(f"retrying {name}: {error}")
+        raise MeasurementError(f"{name} failed {len(failures)} times, last: {failures[-1]}")
+
+    def simulate_once(self, name, code, comp_off, start, stop, step, guess, options):
         if not 0 <= code < 1 << BITS:
             raise MeasurementError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
         count = round((stop - start) / step) + 1
         temperatures = start + step * np.arange(count)
         data, log = self.folder / f"{name}.txt", self.folder / f"{name}.log"
         data.unlink(missing_ok=True)
-        deck = self.write_deck(name, code, comp_off, start, stop, step)
+        deck = self.write_deck(name, code, comp_off, start, stop, step, guess, options)
 
         # Run in the folder so that ngspice reads this run's .spiceinit and no other
         environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder)}
@@ -252,8 +272,23 @@ class Bench:
         return temperatures, vref
 
     def points(self, name, code, comp_off, temperatures):
-        """VREF from a separate operating point at each temperature."""
+        """VREF from a separate operating point at each temperature, retried where one fails."""
         temperatures = [float(value) for value in temperatures]
+        values = {}
+        for attempt, (guess, options) in enumerate(POINT_ATTEMPTS, start=1):
+            missing = [t for t in temperatures if t not in values]
+            if not missing:
+                break
+            if attempt > 1:
+                progress(f"retrying {len(missing)} operating points of {name} with {options or 'no guess'}")
+            values |= self.solve_points(f"{name}_{attempt}", code, comp_off, missing, guess, options)
+        missing = [t for t in temperatures if t not in values]
+        if missing:
+            raise MeasurementError(f"no operating point of {name} at {', '.join(f'{t:g}' for t in missing)} C "
+                                   f"in {len(POINT_ATTEMPTS)} attempts, see {self.folder}")
+        return np.array(temperatures), np.array([values[t] for t in temperatures])
+
+    def solve_points(self, name, code, comp_off, temperatures, guess, options):
         bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
         lines = [
             f"tc {name}, code {code:0{BITS}b}, comp {'off' if comp_off else 'on'}, single points",
@@ -262,32 +297,28 @@ class Bench:
             f'.include "{self.top}"',
             f'.include "{FIXTURE}"',
             f".param {bits} comp_off={int(comp_off)}",
-            ".options reltol=1e-5 vntol=1e-8 abstol=1e-12",
-            NODESET,
+            f".options reltol=1e-5 vntol=1e-8 abstol=1e-12 {options}",
+            NODESET if guess else "",
             ".control",
         ]
         for temperature in temperatures:
             lines += [f"option temp={temperature:g}", "op", "let vref_point = v(vref)",
-                      f'echo "point {temperature:g} $&vref_point"', "destroy all"]
+                      f'echo "point {temperature:g} $&vref_point"', "unlet vref_point", "destroy all"]
         lines += [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
 
+        # A point whose operating point fails prints no value and is retried, so the errors
+        # of this log are not fatal on their own
         environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder)}
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
-        if errors:
-            raise MeasurementError(f"ngspice reported '{errors[0]}' on {deck}, see {log}")
-        if done.returncode != 0:
-            raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
-        vref = parse_points(text, temperatures, log)
+            subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        values = parse_points(log.read_text(errors="replace"), temperatures, log)
         if not self.keep:
             deck.unlink()
-        return np.array(temperatures), vref
+        return values
 
     def trim_vref(self, code):
         _, vref = self.simulate(f"tc_trim_{code:02d}", code, False, TRIM_TEMP, TRIM_TEMP, 1.0)

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Hot-end injector} -400 -420 0 0 0.4 0.4 {}
 T {Below the knee R3 takes all of the mirrored current and Qa is off. Above it Qa takes the excess, and Qb, Pd and Pm return it into x as Ia.} -400 -360 0 0 0.2 0.2 {}
-T {With comp_off high Noff shorts n and Poff shuts the Ia mirror, so Ia is exactly zero.} -400 -330 0 0 0.2 0.2 {}
+T {With comp_off high the cell keeps running and Ia is steered to vss instead of x, so no node is left floating.} -400 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=vg}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {W/L 1/1: cascode on vcp, holds the drain of P2 near the unit's} 50 180 0 0 0.2 0.2 {}
 
 T {Knee against VBE} 700 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R3 w=0.5u l=6500u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R3 w=0.5u l=5400u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=n}
 C {lab_pin.sym} 700 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {0.5u x 6500u: about 3.3 MOhm, tuned with R4 for three zeros at tt} 750 -20 0 0 0.2 0.2 {}
@@ -58,33 +58,33 @@ C {lab_pin.sym} 1420 400 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {W/L 2/1 cascode on vcp: keeps VCE of Qb near 1.2 V, under the card's vce_max of 1.6 V, so avalanche does not inflate Ia} 1450 380 0 0 0.2 0.2 {}
 
 T {Ia mirror} 2100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=Pd l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=Pd l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l24 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2120 30 0 1 {name=l25 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2120 0 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {W/L 2/4: diode of the Ia mirror, long for matching at tens of nA} 2150 -20 0 0 0.2 0.2 {}
+T {W/L 3/4: diode of the Ia mirror, 3:2 to Pm so Ia is two thirds of the excess} 2150 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=Pm l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 200 0 0 {name=l28 sig_type=std_logic lab=d}
-C {lab_pin.sym} 2120 230 0 1 {name=l29 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2120 230 0 1 {name=l29 sig_type=std_logic lab=ia}
 C {lab_pin.sym} 2120 200 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {W/L 2/4: 1:1 copy of Pd, sources Ia into x} 2150 180 0 0 0.2 0.2 {}
+T {W/L 2/4: two thirds of Pd, sources Ia} 2150 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=Noff l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l19 sig_type=std_logic lab=n}
-C {lab_pin.sym} 1380 0 0 0 {name=l20 sig_type=std_logic lab=comp_off}
-C {lab_pin.sym} 1420 30 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {W/L 1/0.5: holds n far below a VBE with comp_off high} 1450 -20 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=Poff l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 400 0 0 {name=l45 sig_type=std_logic lab=comp_off_b}
-C {lab_pin.sym} 2120 430 0 1 {name=l46 sig_type=std_logic lab=d}
-C {lab_pin.sym} 2120 400 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {W/L 1/0.5: ties d to vdd with comp_off high. Left floating, d wandered near a threshold and Pm leaked up to 100 nA into x.} 2150 380 0 0 0.2 0.2 {}
+T {Ia steering} 2800 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=Non l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l60 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2780 0 0 0 {name=l61 sig_type=std_logic lab=comp_off_b}
+C {lab_pin.sym} 2820 30 0 1 {name=l62 sig_type=std_logic lab=ia}
+C {lab_pin.sym} 2820 0 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {W/L 1/1: passes Ia into x, over 2 V of gate drive} 2850 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 0 {name=Ndump l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=l64 sig_type=std_logic lab=ia}
+C {lab_pin.sym} 2780 200 0 0 {name=l65 sig_type=std_logic lab=comp_off}
+C {lab_pin.sym} 2820 230 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 200 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {W/L 1/1: takes Ia to vss with comp_off high} 2850 180 0 0 0.2 0.2 {}
 
 C {capa.sym} 0 440 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 0 410 0 1 {name=l31 sig_type=std_logic lab=x}

@@ -12,13 +12,13 @@ bbias vg 0 i=5u*(temper+273.15)/300.15
 vcascode vcp_src 0 {vdd-1.45}
 rcascode vcp_src vcp 10k
 
-* Drive comp_off through 1 kOhm
-von on_src 0 0
-ron on_src comp_on 1k
-voff off_src 0 {vdd}
-roff off_src comp_off 1k
+* Drive comp_off_b through 1 kOhm
+von on_src 0 {vdd}
+ron on_src comp_on_b 1k
+voff off_src 0 0
+roff off_src comp_off_b 1k
 
-* Stand in for Q2 with eight units on its PTAT current
+* Stand in for Q2 with eight units at its current density, 96 units on the PTAT current
 xq2a q2 q2 0 0 npn13G2 Nx=1 selft=0
 xq2b q2 q2 0 0 npn13G2 Nx=1 selft=0
 xq2c q2 q2 0 0 npn13G2 Nx=1 selft=0
@@ -27,7 +27,7 @@ xq2e q2 q2 0 0 npn13G2 Nx=1 selft=0
 xq2f q2 q2 0 0 npn13G2 Nx=1 selft=0
 xq2g q2 q2 0 0 npn13G2 Nx=1 selft=0
 xq2h q2 q2 0 0 npn13G2 Nx=1 selft=0
-bq2 vdd q2 i=5u*(temper+273.15)/300.15
+bq2 vdd q2 i=5u/12*(temper+273.15)/300.15
 
 * Repeat the stand-in for the disabled copy
 xq2a_off q2_off q2_off 0 0 npn13G2 Nx=1 selft=0
@@ -38,13 +38,13 @@ xq2e_off q2_off q2_off 0 0 npn13G2 Nx=1 selft=0
 xq2f_off q2_off q2_off 0 0 npn13G2 Nx=1 selft=0
 xq2g_off q2_off q2_off 0 0 npn13G2 Nx=1 selft=0
 xq2h_off q2_off q2_off 0 0 npn13G2 Nx=1 selft=0
-bq2off vdd q2_off i=5u*(temper+273.15)/300.15
+bq2off vdd q2_off i=5u/12*(temper+273.15)/300.15
 
 * Meter Ib out of each Q2
 vmeter q2 q2_cell 0
 vmeter_off q2_off q2_cell_off 0
-xdut vdd 0 vg vcp q2_cell comp_on bgr_extract
-xdut_off vdd 0 vg vcp q2_cell_off comp_off bgr_extract
+xdut vdd 0 vg vcp q2_cell comp_on_b bgr_extract
+xdut_off vdd 0 vg vcp q2_cell_off comp_off_b bgr_extract
 
 .control
 save i(vmeter) i(vmeter_off)
