@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Start-up kicker} -400 -420 0 0 0.4 0.4 {}
-T {While the core is off, s stays low and k pulls vg and vcp down. Once MS carries more than MNL sinks, s rises and k falls.} -400 -360 0 0 0.2 0.2 {}
-T {In power-down k is held low by pd and MNL is off, so the cell draws only leakage.} -400 -330 0 0 0.2 0.2 {}
+T {MS senses a unit copy of I_PTAT, and MNS sinks a quarter-unit copy of it through MR and MND, so both currents follow vg together. While the core runs s sits near vdd and k stays low.} -400 -360 0 0 0.2 0.2 {}
+T {A dead core leaves vg at vdd. The weak leg MW1 and MW2 then keeps MND on, s falls and k pulls vg and vcp down until MS outruns the sink. In power-down MNP holds s low, k is held low by pd and the cell draws only leakage.} -400 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -200 0 0 {name=p3 lab=vg}
@@ -30,76 +30,112 @@ C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {W/L 1/0.5: as MIP} 50 180 0 0 0.2 0.2 {}
 
 T {Current sense} 700 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MS l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MS l=6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l10 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 720 30 0 1 {name=l11 sig_type=std_logic lab=s}
 C {lab_pin.sym} 720 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W/L 8/2: unit mirror device, 5 uA at 27 C} 750 -20 0 0 0.2 0.2 {}
+T {W/L 24/6: one unit of the core mirror, a copy of I_PTAT} 750 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MNL l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MNP l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l13 sig_type=std_logic lab=s}
-C {lab_pin.sym} 680 200 0 0 {name=l14 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 680 200 0 0 {name=l14 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 720 230 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {W/L 0.5/50: weak pull-down, about 3 uA, under the 4 uA MS carries at -40 C} 750 180 0 0 0.2 0.2 {}
-T {Keep L at 50u or below. The PSP model returned NaN for hv MOS at L = 100u.} 750 240 0 0 0.2 0.2 {}
+T {W/L 1/0.5: presets s low in power-down, off while enabled} 750 180 0 0 0.2 0.2 {}
 
-T {NOR of s and pd} 1400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MK1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Sink from I_PTAT} 1400 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MR l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l18 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1420 30 0 1 {name=l19 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 1380 0 0 0 {name=l18 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1420 30 0 1 {name=l19 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1420 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {W/L 1/0.5: series pull-up, only gate loads on k} 1450 -20 0 0 0.2 0.2 {}
+T {W/L 6/6: a quarter of MS at the same length, so the sink follows the sensed current} 1450 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MK2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=l21 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 1380 200 0 0 {name=l22 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1420 230 0 1 {name=l23 sig_type=std_logic lab=k}
-C {lab_pin.sym} 1420 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {W/L 1/0.5: as MK1} 1450 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MND l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l21 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1380 200 0 0 {name=l22 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1420 230 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 200 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {W/L 2/8: mirror input, long so that VGS stays well above threshold at 1 uA} 1450 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MK3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l25 sig_type=std_logic lab=k}
-C {lab_pin.sym} 2080 0 0 0 {name=l26 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2120 30 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W/L 1/0.5: parallel pull-down} 2150 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MNS l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l25 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1380 400 0 0 {name=l26 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1420 430 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 400 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {W/L 2/8: copy of MND, sinks a quarter of the sensed current from s} 1450 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MK4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 1 {name=l29 sig_type=std_logic lab=k}
-C {lab_pin.sym} 2080 200 0 0 {name=l30 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2120 230 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 200 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {W/L 1/0.5: as MK3} 2150 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 600 0 0 {name=MW1 l=50u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 600 0 0 {name=l30 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1420 630 0 1 {name=l31 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1420 600 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {W/L 0.15/50, two in series: 0.1 uA to 0.35 uA into MND, so a dead core still pulls s low} 1450 580 0 0 0.2 0.2 {}
+T {Two devices because L stays at 50 um or below and one alone gave 0.6 uA at ff and -40 C.} 1450 610 0 0 0.2 0.2 {}
 
-T {Kickers} 0 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MKG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l33 sig_type=std_logic lab=vg}
-C {lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=k}
-C {lab_pin.sym} 20 470 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 440 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {W/L 1/1: a few hundred uA, so vg falls within a few ns} 50 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MW2 l=50u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 1 {name=l33 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1380 800 0 0 {name=l34 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1420 830 0 1 {name=l35 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1420 800 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {W/L 0.15/50: as MW1} 1450 780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 440 0 0 {name=MKC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 410 0 1 {name=l37 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 680 440 0 0 {name=l38 sig_type=std_logic lab=k}
-C {lab_pin.sym} 720 470 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 440 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {W/L 1/1: as MKG, opens the cascodes together with the mirror} 750 420 0 0 0.2 0.2 {}
+T {NOR of s and pd} 2100 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MK1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l38 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2120 30 0 1 {name=l39 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 2120 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {W/L 1/0.5: series pull-up, only gate loads on k} 2150 -20 0 0 0.2 0.2 {}
 
-C {capa.sym} 1400 440 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 1400 410 0 1 {name=l41 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1400 470 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {wire estimate} 1450 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MK2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=l41 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 2080 200 0 0 {name=l42 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2120 230 0 1 {name=l43 sig_type=std_logic lab=k}
+C {lab_pin.sym} 2120 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {W/L 1/0.5: as MK1} 2150 180 0 0 0.2 0.2 {}
 
-C {capa.sym} 1800 440 0 0 {name=Cw2 value=20f m=1}
-C {lab_pin.sym} 1800 410 0 1 {name=l43 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1800 470 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {wire estimate} 1850 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MK3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l45 sig_type=std_logic lab=k}
+C {lab_pin.sym} 2780 0 0 0 {name=l46 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2820 30 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {W/L 1/0.5: parallel pull-down} 2850 -20 0 0 0.2 0.2 {}
 
-C {capa.sym} 2200 440 0 0 {name=Cw3 value=20f m=1}
-C {lab_pin.sym} 2200 410 0 1 {name=l45 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 2200 470 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {wire estimate} 2250 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 0 {name=MK4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=l49 sig_type=std_logic lab=k}
+C {lab_pin.sym} 2780 200 0 0 {name=l50 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2820 230 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 200 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {W/L 1/0.5: as MK3} 2850 180 0 0 0.2 0.2 {}
+
+T {Kickers} 0 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MKG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1110 0 1 {name=l53 sig_type=std_logic lab=vg}
+C {lab_pin.sym} -20 1140 0 0 {name=l54 sig_type=std_logic lab=k}
+C {lab_pin.sym} 20 1170 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1140 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {W/L 1/1: a few hundred uA, so vg falls within a few ns} 50 1120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1140 0 0 {name=MKC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1110 0 1 {name=l57 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 680 1140 0 0 {name=l58 sig_type=std_logic lab=k}
+C {lab_pin.sym} 720 1170 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1140 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {W/L 1/1: as MKG, opens the cascodes together with the mirror} 750 1120 0 0 0.2 0.2 {}
+
+C {capa.sym} 1400 1140 0 0 {name=Cw1 value=20f m=1}
+C {lab_pin.sym} 1400 1110 0 1 {name=l61 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1400 1170 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {wire estimate} 1450 1120 0 0 0.2 0.2 {}
+
+C {capa.sym} 1800 1140 0 0 {name=Cw2 value=20f m=1}
+C {lab_pin.sym} 1800 1110 0 1 {name=l63 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1800 1170 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {wire estimate} 1850 1120 0 0 0.2 0.2 {}
+
+C {capa.sym} 2200 1140 0 0 {name=Cw3 value=20f m=1}
+C {lab_pin.sym} 2200 1110 0 1 {name=l65 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2200 1170 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {wire estimate} 2250 1120 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-bgr_startup kick, release and power-down
+bgr_startup sense margin, kick and power-down
 .options reltol=1e-5 vntol=1e-8 abstol=1e-12
 
 * Supply each copy through its own source
@@ -18,8 +18,9 @@ cvcp vcp 0 1p
 xdut vdd 0 vg vcp pd pd_b bgr_startup
 cpd_b pd_b 0 20f
 
-* Hold a running core with stiff vg and vcp
-vvg_run vg_run 0 {vdd-1}
+* Bias vg of a running core from a unit diode on a PTAT sink
+xbias vg_run vg_run vdd_run vdd_run sg13_hv_pmos w=24u l=6u ng=1 m=1
+bbias vg_run 0 i=5u*(temper+273.15)/300.15
 vvcp_run vcp_run 0 {vdd-1.45}
 venable en_src 0 0
 renable en_src enable 1k
@@ -33,14 +34,17 @@ xpd vdd_pd 0 vdd_pd vdd_pd disable pd_b_pd bgr_startup
 cpd_b_pd pd_b_pd 0 20f
 
 .control
-save v(xdut.k) v(vg) v(vcp) v(xrun.k) i(vsupply_run) i(vsupply_pd)
+set num_threads=1
+save all @n.xbias.nsg13_hv_pmos[ids] @n.xrun.xmns.nsg13_hv_nmos[ids] @n.xrun.xmw2.nsg13_hv_pmos[ids]
 
 echo startup: operating point of the running and powered-down copies
 op
+let s_run_v = v(xrun.s)
 let k_run_v = v(xrun.k)
+let ratio = @n.xrun.xmns.nsg13_hv_nmos[ids] / abs(@n.xbias.nsg13_hv_pmos[ids])
 let idd_run_ua = -i(vsupply_run) * 1e6
 let idd_pd_na = -i(vsupply_pd) * 1e9
-print k_run_v idd_run_ua idd_pd_na
+print s_run_v k_run_v ratio idd_run_ua idd_pd_na
 
 echo startup: transient from the enable edge
 option method=gear reltol=1e-4
@@ -48,5 +52,35 @@ tran 1n 20u 0 20n
 meas tran k_max_v max v(xdut.k) from=1.01u to=20u
 meas tran vg_min_v min v(vg) from=1.01u to=20u
 meas tran vcp_min_v min v(vcp) from=1.01u to=20u
+
+* Sweep the running copy over the temperature and supply crossings
+* The ratio is the sink through MNS over the unit current that MS would carry.
+echo startup: running copy at -40 C and 125 C, 3.0 V and 3.6 V
+foreach celsius -40 125
+  set ttag = p125
+  if $celsius < 0
+    set ttag = m40
+  end
+  foreach supply 3.0 3.6
+    set vtag = vdd36
+    if $supply < 3.3
+      set vtag = vdd30
+    end
+    option temp=$celsius
+    alter vsupply_run dc=$supply
+    let cascode = $supply - 1.45
+    alter vvcp_run dc=$&cascode
+    op
+    let isensed = abs(@n.xbias.nsg13_hv_pmos[ids])
+    let headroom = $supply - v(xrun.s)
+    let kick = v(xrun.k)
+    let sink = @n.xrun.xmns.nsg13_hv_nmos[ids] / isensed
+    let leak = abs(@n.xrun.xmw2.nsg13_hv_pmos[ids]) / isensed
+    echo "headroom_{$ttag}_{$vtag}_v = $&headroom"
+    echo "k_{$ttag}_{$vtag}_v = $&kick"
+    echo "ratio_{$ttag}_{$vtag} = $&sink"
+    echo "leak_ratio_{$ttag}_{$vtag} = $&leak"
+  end
+end
 .endc
 .end
