@@ -32,14 +32,24 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-12
 
+* Start Newton near the running core
+* Source stepping alone fails at ss and -40 C with the unit arrays, and the zero-current state is a solution too.
+.nodeset v(xdut.vg)={vdd-1.0} v(xdut.xmacro.vcp)={vdd-1.35} v(vref)=1.2 v(xdut.xmacro.x)=0.65 v(xdut.xmacro.y)=0.65
+
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.vg)
+save v(vref) v(vdd) v(xdut.vg) v(xdut.xmacro.xstartup.s) v(xdut.xmacro.xstartup.k)
 
 echo psrr: operating point
 op
 let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
+
+* Show the kicker off in the running core
+let sense_headroom_v = v(vdd) - v(xdut.xmacro.xstartup.s)
+let kick_v = v(xdut.xmacro.xstartup.k)
+echo "sense_headroom_v = $&sense_headroom_v"
+echo "kick_v = $&kick_v"
 
 echo psrr: ac sweep on vdd
 ac dec 20 1 10meg

@@ -1,16 +1,17 @@
 Bandgap start-up from the enable edge
 .include cells/bgr_top.spice
 
-* supplies
-Vvdd vdd 0 {vdd}
+* supplies, vdd ramped up in power-down
+* The powered-down operating point fails at tt and ff at -40 C (Q1 with no current), so the run starts from 0 V.
+Vvdd vdd 0 pwl(0 0 0.5u {vdd})
 Vvdd_lv vdd_lv 0 {vdd_lv}
 
 * enable edge at 1 us
-Vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+Vpd pd_drive 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.01u 0)
 Rpd pd_drive pd 1k
 
 * trim code 100000
-Vtrim_high trim_high 0 {vdd}
+Vtrim_high trim_high 0 pwl(0 0 0.5u {vdd})
 Rtrim5 trim_high trim5 1k
 Rtrim4 0 trim4 1k
 Rtrim3 0 trim3 1k
@@ -38,11 +39,11 @@ set num_threads=1
 save v(vref) v(pd)
 
 echo startup: transient over the enable edge
-tran 10n 40u 0 20n
+tran 10n 40u 0 20n uic
 
 * Find the edge and the final value
 * Helper measures go to /dev/null, because every printed name = value line is taken as a figure.
-let half_vdd = v(pd)[0] / 2
+let half_vdd = vecmax(v(pd)) / 2
 meas tran edge_s when v(pd)=$&half_vdd fall=1 > /dev/null
 meas tran vref_final_v find v(vref) at=40u
 

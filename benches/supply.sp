@@ -1,16 +1,17 @@
 Bandgap supply current, enabled and powered down
 .include cells/bgr_top.spice
 
-* supplies
-Vvdd vdd 0 {vdd}
+* supplies, vdd ramped up in power-down
+* The powered-down operating point fails at tt and ff at -40 C (Q1 with no current), so the run starts from 0 V.
+Vvdd vdd 0 pwl(0 0 0.5u {vdd})
 Vvdd_lv vdd_lv 0 {vdd_lv}
 
 * enable at 1 us, power down at 45 us
-Vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 45u 0 45.01u {vdd})
+Vpd pd_drive 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.01u 0 45u 0 45.01u {vdd})
 Rpd pd_drive pd 1k
 
 * trim code 100000
-Vtrim_high trim_high 0 {vdd}
+Vtrim_high trim_high 0 pwl(0 0 0.5u {vdd})
 Rtrim5 trim_high trim5 1k
 Rtrim4 0 trim4 1k
 Rtrim3 0 trim3 1k
@@ -38,7 +39,7 @@ set num_threads=1
 save i(vvdd) i(vvdd_lv) v(vref)
 
 echo supply: transient with enable at 1 us and power-down at 45 us
-tran 10n 100u 0 20n
+tran 10n 100u 0 20n uic
 
 * Average the currents over settled windows
 * The windows are 20 us and 35 us long to average out about 1 nA of solver noise in the supply current.

@@ -111,19 +111,20 @@ C {lab_pin.sym} 2820 200 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {W/L 1/0.5: as MK3} 2850 180 0 0 0.2 0.2 {}
 
 T {Kickers} 0 1020 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MKG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MKG l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 1 {name=l53 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -20 1140 0 0 {name=l54 sig_type=std_logic lab=k}
 C {lab_pin.sym} 20 1170 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1140 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W/L 1/1: a few hundred uA, so vg falls within a few ns} 50 1120 0 0 0.2 0.2 {}
+T {W/L 0.5/10: about 15 uA, so vg falls by a few V/us and the sense releases it near its threshold} 50 1120 0 0 0.2 0.2 {}
+T {A 1/1 device (260 uA) overdrove vg and the Miller capacitor, and the loop kept collapsing and re-kicking at -40 C.} 50 1150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1140 0 0 {name=MKC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1140 0 0 {name=MKC l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1110 0 1 {name=l57 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 680 1140 0 0 {name=l58 sig_type=std_logic lab=k}
 C {lab_pin.sym} 720 1170 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1140 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {W/L 1/1: as MKG, opens the cascodes together with the mirror} 750 1120 0 0 0.2 0.2 {}
+T {W/L 0.5/10: as MKG, opens the cascodes together with the mirror} 750 1120 0 0 0.2 0.2 {}
 
 C {capa.sym} 1400 1140 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1400 1110 0 1 {name=l61 sig_type=std_logic lab=vg}
