@@ -34,7 +34,7 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 
 .control
 set num_threads=1
-save v(vref)
+save v(vref) v(vdd)
 
 * Time the last entry into the 0.1% band after each ramp
 * A VREF that is already in the band when the ramp ends settles in 0 us.
@@ -44,6 +44,7 @@ tran 100n 1.04m 0 200n uic
 meas tran vref_slow_v find v(vref) at=1.04m
 let band = abs(v(vref) - vref_slow_v) - 1e-3 * vref_slow_v
 meas tran enter_slow_s when band=0 fall=last > /dev/null
+meas tran ramp_slow_vdd_v find v(vdd) at=enter_slow_s
 let ramp_slow_us = 0
 if enter_slow_s > 1m
   let ramp_slow_us = (enter_slow_s - 1m) * 1e6

@@ -2,7 +2,7 @@ Bandgap start-up from the enable edge
 .include cells/bgr_top.spice
 
 * supplies, vdd ramped up in power-down
-* The powered-down operating point fails at tt and ff at -40 C (Q1 with no current), so the run starts from 0 V.
+* The operating point fails at tt and ff at -40 C in Q1, even with every source at 0 V, so tran skips it (uic) and starts from 0 V.
 Vvdd vdd 0 pwl(0 0 0.5u {vdd})
 Vvdd_lv vdd_lv 0 {vdd_lv}
 

@@ -76,3 +76,32 @@ Testbench traps
 - A measure name of 20 characters or more runs into its "=" in the log.
 - A loop variable named temp in a control block clashes with the temp option.
 - The power-down operating point of the macro converges only through ngspice's transient fallback, and an .ic on atest is lost that way. The macro bench charges atest with a tester current pulse instead.
+
+Start-up kicker rework
+======================
+
+The kicker now compares two currents that are both mirrored from vg. MS, one 24/6 um unit of the core mirror, carries a copy of I_PTAT into s. MR, a 6/6 um quarter unit, feeds the NMOS mirror MND and MNS, which sinks a quarter of that current from s. A weak leg (MW1 and MW2, two 0.15/50 um PMOS on pd) adds 0.1 uA to 0.35 uA to the sink, so a dead core with vg at vdd still pulls s low and the kicker fires. The release threshold is therefore about 4/3 of that leg's current, and in the running state the sink stays between 0.27 and 0.34 of the sensed current over every process corner at -40 C and 125 C, 3.0 V and 3.6 V (benches/unit/startup.sp). s then sits 28 mV to 45 mV below vdd, so the NOR that drives k draws no shoot-through. The notes below give the failures met while the rework was built.
+
+Sense devices of the old unit
+-----------------------------
+The unfinished attempt sized MS at 8/2 um and MR at 2/2 um, the unit of the first cut. The core's mirror unit is now 24/6 um, and a sense device of another length does not copy I_PTAT over the corners. MS and MR now use the core's length (24/6 um and 6/6 um).
+
+Kick too strong for the loop
+----------------------------
+With the first cut's kick devices (1/1 um, about 260 uA) the sense released vg only after it had fallen to about 1.8 V, because s and the NOR take some 10 ns to respond. The core then overshot, and within about 1 us the op-amp drove vg back to within 0.3 V of vdd, so the kicker fired again. At tt and at ff, -40 C the enable transient stopped with "timestep too small" in Q1, while vcp was pulled to 0 V and x was driven to -0.6 V. A 1/4 um kick (about 60 uA) settled at most crossings but locked into a relaxation oscillation at ff, -40 C, 3.6 V (218 kicks in 40 us, VREF 0.41 V). MKG and MKC are now 0.5/10 um (about 15 uA), so vg falls by a few V/us and the sense releases it near its threshold. A 0.5/20 um kick settled more slowly (8.3 us at ff, -40 C, 3.6 V).
+
+Re-kicks at the cold fast corner
+--------------------------------
+With the 0.5/10 um kick the core still collapses after the first kick at ff, -40 C, 3.6 V, and the kicker fires four more times before VREF settles (6.9 us against the 10 us limit). The loop, not the release threshold, drives vg back up. An extra sink of 0.15/50 um gated by k, which raised the release threshold to about 2 uA while kicking, still gave four kicks and 6.6 us, so it was not kept.
+
+Operating point with the unit arrays
+------------------------------------
+With Q1, Q2 and Q3 built from unit instances, the operating point of the powered-down macro fails at tt and at ff, -40 C in Q1, in source stepping and in the transient fallback. It also fails with every source at 0 V. The start-up and supply testbenches now ramp vdd from 0 V in power-down over 0.5 us and skip the operating point (uic), with the enable edge at 1 us as before. The psrr operating point failed at ss, -40 C. A .nodeset near the running core (vg at vdd - 1.0 V, vcp at vdd - 1.35 V, VREF at 1.2 V, x and y at 0.65 V) lets it converge at every corner and crossing. The nodeset only starts Newton, so the bench still prints the sense headroom and k of the solution it found.
+
+PSRR and the operating-point tolerance
+--------------------------------------
+At tt the psrr figure came out at 45.1 dB or 43.5 dB at 10 kHz (75.5 dB or 49.2 dB at DC) depending on where Newton started, with VREF 16 uV apart, which is inside reltol=1e-5. With reltol=1e-7 both starting points give 44.5 dB at 10 kHz and 53.3 dB at DC. The figure at 10 kHz is therefore known to about 1.5 dB. The lowest crossing, ss, 125 C, 3.0 V, gives 40.9 dB against the 40 dB limit.
+
+Kicker held off by the op-amp (open)
+------------------------------------
+At tt, -40 C the first operating point of the psrr bench converged to a second solution: VREF at 0 V, s at 0 V, k at vdd, vcp at 0.5 V and vg at 2.98 V. The op-amp's first-stage output o1 sits at 0.37 V there, so MPS sources more than the 15 uA of MKG and holds vg near vdd while the kicker stays on (35 uA from vdd). The AC sweep's own operating point gave 46.8 dB at 10 kHz, in line with the neighbouring crossings, so it most likely found the running core. ngspice does not show which state that operating point took, so a psrr figure could come from the stuck state unnoticed. No transient reached it (enable edge, 1 us and 1 ms supply ramps at every corner and crossing). In the enable runs o1 starts at vdd, because MD3 precharges it in power-down. A kick that always beats MPS needs an estimated 70 uA (by hand, MPS at full gate drive), which brings back the re-kick oscillation described above. The kicker therefore still needs a way to hold the second stage off while it kicks, or a kick into a node other than vg.
