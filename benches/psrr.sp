@@ -39,12 +39,18 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.vg)
+save v(vref) v(vdd) v(xdut.vg) v(xdut.xmacro.xstartup.s) v(xdut.xmacro.xstartup.k)
 
 echo psrr: operating point
 op
 let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
+
+* Show the kicker off in the running core
+let sense_headroom_v = v(vdd) - v(xdut.xmacro.xstartup.s)
+let kick_v = v(xdut.xmacro.xstartup.k)
+echo "sense_headroom_v = $&sense_headroom_v"
+echo "kick_v = $&kick_v"
 
 echo psrr: ac sweep on vdd
 ac dec 20 1 10meg
