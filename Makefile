@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist layout test tt signoff units r7 plots clean
+.PHONY: all netlist layout extract test tt signoff units r7 plots clean
 
 all: netlist
 
@@ -33,6 +33,17 @@ build/layout/bgr_core.gds: layout/bgr_core.tcl layout/extblock.py
 		|| { tail -n 20 build/layout/magic.log >&2; exit 1; }
 	@grep -q '^bgr_core: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log >&2; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# bgr_core extracted by signoff, then selft=0 on every npn13G2 unit
+# Clear core_extracted here: with the key set, signoff extract copies the project's netlist
+# over build/extracted/bgr_core.spice instead of extracting the layout.
+EXTRACTED := build/extracted/bgr_core_selft0.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/bgr_core.gds build/netlist/bgr_core.spice layout/selft.py
+	@rm -f $@
+	signoff extract -D core_extracted= signoff/bgr_core.toml bgr_core
+	python3 layout/selft.py build/extracted/bgr_core.spice $@
 
 # picture of the drawn core for the documentation
 doc/bgr_core_layout.png: build/layout/bgr_core.gds layout/picture.py

@@ -21,6 +21,9 @@ set CORE_UNIT {1 7.2}     ;# R1 and R2: one unit, so their ratio tracks
 set DIVIDER_UNIT {1 50}   ;# Ra and Rb: 1.5 uA of the output leg in little area
 set LOAD_UNIT {0.5 50}    ;# RL and Rz: 590k and 180k in few squares of area
 
+# Size the Miller capacitor, a square side in um
+set CAP_SIDE 30           ;# about 1.35 pF, as in the schematic
+
 # List the MOS as name, kind, w, l, drain, gate, source; the body is the group's
 proc device {group args} { lappend ::$group $args }
 
@@ -54,6 +57,10 @@ device NMOS MNNC n 1 24 ncas ncas vss           ;# 1/24 at 1 uA: ncas 1.36 V
 device NMOS MRL n 1 0.5 rl pd_b vss             ;# opens the load in power-down
 device NMOS MD5 n 1 0.5 nb pd vss               ;# small: only leakage paths in power-down
 device NMOS MD6 n 1 0.5 ncas pd vss             ;# as MD5
+device NMOS MD7 n 1 0.5 x pd vss                ;# as MD5, holds the diode tops low
+device NMOS MD8 n 1 0.5 q2 pd vss               ;# as MD7
+device NMOS MD9 n 1 0.5 fa pd vss               ;# as MD5, holds the folding nodes low
+device NMOS MD10 n 1 0.5 fb pd vss              ;# as MD9
 
 # Cross-couple the input pair, near row then far row: A B / B A
 set PAIR {36 9}           ;# w and l: 648 um2 a side for 0.18 mV
@@ -275,8 +282,13 @@ proc npn {x y collector base track_c track_b} {
 
 # Common-centroid npn array: Q1 in the centre, Q3 at the corners of the active units, Q2 around, dummies outside
 proc npn_array {x0 top} {
-    global ARRAY_ROWS ARRAY_COLUMNS Q1_UNITS Q1_ROWS Q3_UNITS NPN_PITCH_X NPN_PITCH_Y NPN_TOP
+    global ARRAY_ROWS ARRAY_COLUMNS Q1_UNITS Q2_UNITS Q1_ROWS Q3_UNITS NPN_PITCH_X NPN_PITCH_Y NPN_TOP
     if {$Q3_UNITS != 4} { error "Q3 must have 4 units, one a corner" }
+    if {$Q1_UNITS % $Q1_ROWS != 0} { error "Q1 must fill its $Q1_ROWS rows" }
+    # Q2 takes every active slot left, so the array must hold exactly the three devices
+    if {$ARRAY_ROWS * $ARRAY_COLUMNS != $Q1_UNITS + $Q2_UNITS + $Q3_UNITS} {
+        error "a $ARRAY_ROWS by $ARRAY_COLUMNS array does not hold $Q1_UNITS + $Q2_UNITS + $Q3_UNITS npn units"
+    }
     set rows [expr {$ARRAY_ROWS + 2}]
     set columns [expr {$ARRAY_COLUMNS + 2}]
     set q1_columns [expr {$Q1_UNITS / $Q1_ROWS}]
@@ -442,15 +454,16 @@ set x [resistor_row RLOAD $LOAD_UNIT $pattern {A {vgo rl} B {cz o1}} $x [expr {$
 
 # Join the Miller capacitor's bottom plate (Metal5) to cz and its top plate (TopMetal1) to vgo through an island of Metal5
 set x [expr {$x + 3.0}]
-set cap_x [expr {$x + 15.6}]
-set cap_y [expr {$lower_edge - 1.0 - 15.6}]
+set cap_half [expr {$CAP_SIDE / 2.0}]
+set cap_x [expr {$x + $cap_half + 0.6}]
+set cap_y [expr {$lower_edge - 1.0 - $cap_half - 0.6}]
 box 0 0 0 0
-magic::gencell sg13g2::cap_cmim CC w 30 l 30
+magic::gencell sg13g2::cap_cmim CC w $CAP_SIDE l $CAP_SIDE
 centre CC $cap_x $cap_y
-strap_up cz [expr {$cap_x - 10.0}] [expr {$cap_y + 15.3}] 5
-set island_x [expr {$cap_x + 10.0}]
-set island_y [expr {$cap_y + 17.5}]
-rect metal6 [expr {$island_x - 0.82}] [expr {$cap_y + 14.0}] [expr {$island_x + 0.82}] [expr {$island_y + 0.82}]
+strap_up cz [expr {$cap_x - $cap_half + 5.0}] [expr {$cap_y + $cap_half + 0.3}] 5
+set island_x [expr {$cap_x + $cap_half - 5.0}]
+set island_y [expr {$cap_y + $cap_half + 2.5}]
+rect metal6 [expr {$island_x - 0.82}] [expr {$cap_y + $cap_half - 1.0}] [expr {$island_x + 0.82}] [expr {$island_y + 0.82}]
 square metal5 $island_x $island_y 0.5
 square via5 $island_x $island_y 0.31
 strap_up vgo $island_x $island_y 5

@@ -83,7 +83,7 @@ Run the tests of the project's own measurement code:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Python packages, netlists the schematics, runs `make test` and then `signoff run` on every configuration in `signoff/`. `make units` runs the leaf testbenches in benches/unit at the three corners, and `make r7` and `make plots` write the recorded runs in doc/.
+CI runs `bash .ci/run`, which installs the Python packages, netlists the schematics, draws and extracts bgr_core (`make layout extract`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `make extract` writes build/extracted/bgr_core_selft0.spice, Magic's netlist of the drawn core with selft=0 on every npn13G2 as in the schematic, and every bench of signoff/bandgap.toml simulates the core from it. `make units` runs the leaf testbenches in benches/unit at the three corners, and `make r7` and `make plots` write the recorded runs in doc/.
 
 ## Verification
 
@@ -99,6 +99,6 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 | macro | benches/macro.sp, test selects through the level shifters, vdd_lv removed with a select set | vref_v, printed only if every test-mux check passes |
 | noise | benches/noise.sp | vn_uvrms |
 
-The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. No layout exists yet, so that DRC has not run on this design.
+The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. Of the cells only bgr_core is drawn, so that DRC has run on bgr_core alone (`signoff run signoff/bgr_core.toml`).
 
 Python packages come from PyPI (`requirements.txt`), and `.ci/run` installs them.
