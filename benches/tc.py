@@ -109,7 +109,8 @@ def parse_wrdata(path, temperatures):
 def parse_points(text, temperatures, source="the log"):
     """VREF of each solved point from the 'point T V' lines of a run, keyed by temperature.
 
-    A point whose operating point failed prints its temperature alone and is left out.
+    A point whose operating point failed prints its temperature alone and is left out, and a
+    run that printed no point at all solved none.
     """
     solved, seen = {}, []
     for line in text.splitlines():
@@ -124,6 +125,9 @@ def parse_points(text, temperatures, source="the log"):
             if not math.isfinite(float(value)):
                 raise MeasurementError(f"{source} holds a value that is not finite")
             solved[float(temperature)] = float(value)
+    # A deck that stopped before its first point solved nothing and is retried
+    if not seen:
+        return {}
     if len(seen) != len(temperatures) or not np.allclose(seen, temperatures, rtol=0, atol=1e-6):
         raise MeasurementError(f"{source} did not visit the expected temperatures")
     return {t: solved[s] for t, s in zip(temperatures, seen) if s in solved}
@@ -301,8 +305,10 @@ class Bench:
             NODESET if guess else "",
             ".control",
         ]
+        # Reset before each point, because an operating point started from the last one failed
+        # where a fresh one converged
         for temperature in temperatures:
-            lines += [f"option temp={temperature:g}", "op", "let vref_point = v(vref)",
+            lines += ["reset", f"option temp={temperature:g}", "op", "let vref_point = v(vref)",
                       f'echo "point {temperature:g} $&vref_point"', "unlet vref_point", "destroy all"]
         lines += [".endc", ".end"]
         deck = self.folder / f"{name}.sp"

@@ -62,14 +62,14 @@ def core():
     input_stage = [
         (p, "MPT", "l=6u w=9.6u", ["vdd", "vg", "mt", "vdd"], "tail 0.4 of a unit, 2 uA"),
         (p, "MCT", "l=1u w=3.2u", ["mt", "vcp", "tail", "vdd"], None),
-        (p, "MPA_1", "l=9u w=36u", ["tail", "x", "fa", "tail"], "pair 648 um2 a side as a cross-coupled quad, 0.18 mV"),
-        (p, "MPB_1", "l=9u w=36u", ["tail", "y", "fb", "tail"], None),
-        (p, "MPB_2", "l=9u w=36u", ["tail", "y", "fb", "tail"], None),
-        (p, "MPA_2", "l=9u w=36u", ["tail", "x", "fa", "tail"], None),
+        (p, "MPA_1", "l=4.5u w=72u", ["tail", "x", "fa", "tail"], "pair 648 um2 a side as a cross-coupled quad, 0.18 mV; W/L 16 for gm"),
+        (p, "MPB_1", "l=4.5u w=72u", ["tail", "y", "fb", "tail"], None),
+        (p, "MPB_2", "l=4.5u w=72u", ["tail", "y", "fb", "tail"], None),
+        (p, "MPA_2", "l=4.5u w=72u", ["tail", "x", "fa", "tail"], None),
     ]
 
     fold = [
-        (p, "MPLA", "l=8u w=2u", ["vdd", "da", "da", "vdd"], "2/8 at 1 uA: low gm/Id, 0.17 mV at the input; longer L puts the mirror pole at the crossover"),
+        (p, "MPLA", "l=8u w=2u", ["vdd", "da", "da", "vdd"], "2/8 at 1 uA: low gm/Id, 0.13 mV at the input; longer L puts the mirror pole at the crossover"),
         (p, "MPLB", "l=8u w=2u", ["vdd", "da", "o1", "vdd"], None),
         (n, "MNCA", "l=1u w=4u", ["da", "ncas", "fa", "vss"], "4/1 fold cascode, low VGS"),
         (n, "MNCB", "l=1u w=4u", ["o1", "ncas", "fb", "vss"], None),

@@ -25,8 +25,8 @@ XM1 tap2 trim1 tap1 vss sg13_hv_nmos w=20u l=0.45u ng=1 m=1
 XR0 tap1 tap0 vss rppd w=1u l=2u b=0 m=1
 XM0 tap1 trim0 tap0 vss sg13_hv_nmos w=20u l=0.45u ng=1 m=1
 
-* diode
-XQ1 tap0 tap0 vss vss npn13G2 Nx=1
+* diode, without self-heating as in the macro
+XQ1 tap0 tap0 vss vss npn13G2 Nx=1 selft=0
 
 * extra load while lv_comp_off is high, so the second sweep differs
 XRoff vref off_drain vss rppd w=1u l=387u b=0 m=1
