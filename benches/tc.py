@@ -370,17 +370,24 @@ def measure_figures(bench, forced_code=None):
     check_t, check_v = bench.points(f"tc_check_{code:02d}", code, False, CHECK_TEMPERATURES)
     check_sweep(temperatures, vref_on, check_t, check_v)
 
-    off_grid = np.unique(np.append(temperatures[::OFF_EVERY], SWEEP_STOP))
-    off_t, vref_off = bench.points(f"tc_points_{code:02d}_comp_off", code, True, off_grid)
-    progress(f"solved code {code} with comp off at {len(off_t)} points: "
-             f"VREF {vref_off.min():.6f} V to {vref_off.max():.6f} V")
     figures = {
         "code": code,
         "vref_trim_v": vref_trim,
         "box_ppm": box_ppm(temperatures, vref_on),
-        "box_off_ppm": box_ppm(off_t, vref_off),
         "zeros": count_zeros(vref_on),
     }
+
+    # The uncompensated figure is reported only. Where an operating point with Ia and Ib
+    # steered off cannot be found it is left unprinted, and its row reads not measured.
+    off_grid = np.unique(np.append(temperatures[::OFF_EVERY], SWEEP_STOP))
+    try:
+        off_t, vref_off = bench.points(f"tc_points_{code:02d}_comp_off", code, True, off_grid)
+    except MeasurementError as error:
+        progress(f"box_off_ppm not measured: {error}")
+    else:
+        progress(f"solved code {code} with comp off at {len(off_t)} points: "
+                 f"VREF {vref_off.min():.6f} V to {vref_off.max():.6f} V")
+        figures["box_off_ppm"] = box_ppm(off_t, vref_off)
     if not all(math.isfinite(value) for value in figures.values()):
         raise MeasurementError(f"a figure is not finite: {figures}")
     return figures
