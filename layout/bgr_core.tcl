@@ -27,10 +27,7 @@ set CAP_SIDE 30           ;# about 1.35 pF, as in the schematic
 # List the MOS as name, kind, w, l, drain, gate, source; the body is the group's
 proc device {group args} { lappend ::$group $args }
 
-device MIRROR_PMOS MD1 p 1 0.5 vgo pd_b vdd     ;# small: only leakage paths in power-down
-device MIRROR_PMOS MD2 p 1 0.5 vcp pd_b vdd     ;# as MD1
-device MIRROR_PMOS MD3 p 1 0.5 o1 pd_b vdd      ;# as MD1
-device MIRROR_PMOS MD4 p 1 0.5 da pd_b vdd      ;# as MD1
+device MIRROR_PMOS MD2 p 1 0.5 vcp pd_b vdd     ;# small: only leakage paths in power-down
 device MIRROR_PMOS MPV p 1 8 vcp vcp vdd        ;# 1/8 at 1 uA: vcp 1.45 V below vdd
 device MIRROR_PMOS MPNB p 4.8 6 nb vg vdd       ;# 0.2 of a leg unit, 1 uA
 device MIRROR_PMOS MP1 p 24 6 m1 vg vdd         ;# 144 um2 for 0.25% current sigma
@@ -43,9 +40,14 @@ device MIRROR_PMOS MC2 p 8 1 y vcp m2           ;# as MC1
 device MIRROR_PMOS MC3 p 8 1 vref vcp m3        ;# as MC1
 device MIRROR_PMOS MCT p 3.2 1 tail vcp mt      ;# tail cascode, 0.4 of MC1
 
-device LOAD_PMOS MPLA p 2 8 da da vdd           ;# 2/8 at 1 uA: low gm/Id, 0.17 mV at the input
+# Keep the op-amp's power-down switches beside its load, so that the o1, da and vgo tracks stay short.
+# o1's capacitance forms a pole with Rz that costs phase margin.
+device LOAD_PMOS MD4 p 1 0.5 da pd_b vdd        ;# as MD2
+device LOAD_PMOS MPLA p 2 8 da da vdd           ;# 2/8 at 1 uA: low gm/Id, 0.13 mV at the input
 device LOAD_PMOS MPLB p 2 8 o1 da vdd           ;# matched to MPLA, beside it
 device LOAD_PMOS MPS p 8 8 vgo o1 vdd           ;# 4x MPLB: 4 uA at zero systematic offset
+device LOAD_PMOS MD3 p 1 0.5 o1 pd_b vdd        ;# as MD2
+device LOAD_PMOS MD1 p 1 0.5 vgo pd_b vdd       ;# as MD2
 
 device NMOS MNCA n 4 1 da ncas fa               ;# 4/1 fold cascode, low VGS
 device NMOS MNCB n 4 1 o1 ncas fb               ;# matched to MNCA, beside it
@@ -63,14 +65,16 @@ device NMOS MD9 n 1 0.5 fa pd vss               ;# as MD5, holds the folding nod
 device NMOS MD10 n 1 0.5 fb pd vss              ;# as MD9
 
 # Cross-couple the input pair, near row then far row: A B / B A
-set PAIR {36 9}           ;# w and l: 648 um2 a side for 0.18 mV
+set PAIR {72 4.5}         ;# w and l: W/L 16 for gm at 1 uA, still 648 um2 a side for 0.18 mV
+set PAIR_FINGERS 2        ;# 36 um fingers keep the quad as tall as before
 set QUAD {
     {MPA_1 fa x} {MPB_1 fb y}
     {MPB_2 fb y} {MPA_2 fa x}
 }
 
-# Give each net a track on Metal4, lowest first
-set NETS {vss vbe r2b q2 x y vref r2a rl cz vgo o1 da fa fb nb ncas tail mt m1 m2 m3 vcp vg pd pd_b vdd}
+# Give each net a track on Metal4, lowest first. The tracks beside o1 end where it begins, to keep
+# its coupling to vgo and da low.
+set NETS {vss vbe r2b q2 x y vref r2a rl cz vgo mt o1 tail da fa fb nb ncas m1 m2 m3 vcp vg pd pd_b vdd}
 set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b}
 set TRACK_PITCH 1.0
 set TRACK_WIDTH 0.4
@@ -140,10 +144,10 @@ proc centre {name x y} {
     select clear
 }
 
-# hv MOS with its guard ring, gate contacts on both ends
-proc mos {name kind w l x y} {
+# hv MOS with its guard ring, gate contacts on both ends, w a finger
+proc mos {name kind w l x y {fingers 1}} {
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_${kind}mos $name w $w l $l nf 1 m 1 guard 1
+    magic::gencell sg13g2::sg13_hv_${kind}mos $name w $w l $l nf $fingers m 1 guard 1
     centre $name $x $y
 }
 
@@ -154,10 +158,10 @@ proc half_width {kind l} { return [expr {$l / 2.0 + ($kind eq "p" ? 1.47 : 1.12)
 
 # Terminals of a MOS that faces the channel below: drain left, source right, gate on the lower bar.
 # Under 1 um of length the drain and source straps step out to clear the gate strap.
-proc mos_straps {kind w l x y drain gate source {gate_dx 0} {stripe_dx 0}} {
+proc mos_straps {kind w l x y drain gate source} {
     set stripe [expr {$l / 2.0 + 0.19}]
     set via_y [expr {$y - $w / 2.0 + 0.03 + 0.45}]
-    set step [expr {$stripe_dx != 0 ? $stripe_dx : ($l < 1 ? $stripe + 0.3 : $stripe)}]
+    set step [expr {$l < 1 ? $stripe + 0.3 : $stripe}]
     foreach {net side} [list $drain -1 $source 1] {
         set xs [expr {$x + $side * $stripe}]
         set xt [expr {$x + $side * $step}]
@@ -172,8 +176,31 @@ proc mos_straps {kind w l x y drain gate source {gate_dx 0} {stripe_dx 0}} {
         rect metal2 [expr {$x - $bar}] [expr {$gate_y - 0.45}] [expr {$x + $bar}] [expr {$gate_y + 0.145}]
         rect metal2 [expr {$x - $bar}] [expr {$y + $w / 2.0 + 0.075}] [expr {$x + $bar}] [expr {$y + $w / 2.0 + 0.67}]
     }
-    square via2 [expr {$x + $gate_dx}] $gate_y 0.1
-    strap_down $gate [expr {$x + $gate_dx}] $gate_y 3
+    square via2 $x $gate_y 0.1
+    strap_down $gate $x $gate_y 3
+}
+
+# Terminals of a two-finger MOS that faces the channel below: source on the outer stripes, drain on the
+# shared middle one, both gate pads joined by a Metal2 bar under them. Each strap leaves at x plus
+# its offset in finger pitches (tails mirrored), so that the far row can pass between the near row's straps.
+proc finger_straps {w l x y drain gate source offsets} {
+    lassign $offsets source_dx drain_dx gate_dx
+    set pitch [expr {$l + 0.38}]
+    set via_y [expr {$y - $w / 2.0 + 0.48}]
+    foreach {net xs xt} [list \
+            $source [expr {$x - $pitch}] [expr {$x - $source_dx * $pitch}] \
+            $drain $x [expr {$x + $drain_dx * $pitch}] \
+            $source [expr {$x + $pitch}] [expr {$x + $source_dx * $pitch}]] {
+        square via2 $xs $via_y 0.1
+        rect metal3 [expr {min($xs, $xt) - 0.15}] [expr {$via_y - 0.15}] [expr {max($xs, $xt) + 0.15}] [expr {$via_y + 0.15}]
+        strap_down $net $xt $via_y 3
+    }
+    set bar_y [expr {$y - $w / 2.0 - 0.5}]
+    set bar_x [expr {$pitch - 0.3}]
+    rect metal2 [expr {$x - $bar_x}] [expr {$bar_y - 0.165}] [expr {$x + $bar_x}] [expr {$bar_y + 0.165}]
+    set xg [expr {$x + $gate_dx * $pitch}]
+    square via2 $xg $bar_y 0.1
+    strap_down $gate $xg $bar_y 3
 }
 
 # Row of MOS above the channel, outer ring edges on ring_y, rings joined by a Metal1 strip
@@ -218,27 +245,31 @@ set x 0.0
 set x [mos_row $MIRROR_PMOS $x $upper_ring vdd]
 
 # Draw the input quad in its own well on tail
+if {$PAIR_FINGERS != 2} { error "the quad's straps are laid out for two fingers a device" }
 set x [expr {$x + 2.0}]
 lassign $PAIR pair_w pair_l
-set half [half_width p $pair_l]
-set height [expr {$pair_w + 2 * 1.36}]
-set near_y [expr {$upper_ring + $pair_w / 2.0 + 0.67}]
+set finger_w [expr {$pair_w / double($PAIR_FINGERS)}]
+# span from the outer edge of the first gate to that of the last, which places the stripes and ring as one gate would
+set span [expr {$PAIR_FINGERS * ($pair_l + 0.38) - 0.38}]
+set half [half_width p $span]
+set height [expr {$finger_w + 2 * 1.36}]
+set near_y [expr {$upper_ring + $finger_w / 2.0 + 0.67}]
 set far_y [expr {$near_y + $height - 1.0}]
-set quad_start [expr {$x + $half - $pair_l / 2.0 - 0.78}]
+set quad_start [expr {$x + $half - $span / 2.0 - 0.78}]
 foreach column {0 1} {
     set xc [expr {$x + $half + $column * (2 * $half - 1.0)}]
     lassign [lindex $QUAD $column] name drain gate
-    mos $name p $pair_w $pair_l $xc $near_y
-    mos_straps p $pair_w $pair_l $xc $near_y $drain $gate tail
+    mos $name p $finger_w $pair_l $xc $near_y $PAIR_FINGERS
+    finger_straps $finger_w $pair_l $xc $near_y $drain $gate tail {1 0 -0.5}
     lassign [lindex $QUAD [expr {$column + 2}]] name drain gate
-    mos $name p $pair_w $pair_l $xc $far_y
-    # far row: straps pass between the near device's own straps
-    mos_straps p $pair_w $pair_l $xc $far_y $drain $gate tail 2.0 3.0
-    ring_stubs $xc $pair_l $upper_ring
-    ring_stubs $xc $pair_l [expr {$far_y - $pair_w / 2.0 - 0.67}]
+    mos $name p $finger_w $pair_l $xc $far_y $PAIR_FINGERS
+    # far row: straps pass a quarter pitch from the near device's own straps
+    finger_straps $finger_w $pair_l $xc $far_y $drain $gate tail {0.75 0.25 -0.25}
+    ring_stubs $xc $span $upper_ring
+    ring_stubs $xc $span [expr {$far_y - $finger_w / 2.0 - 0.67}]
 }
 set x [expr {$xc + $half}]
-rect metal1 [expr {$quad_start - 0.6}] [expr {$upper_ring - 0.8}] [expr {$xc + $pair_l / 2.0 + 0.78}] [expr {$upper_ring - 0.3}]
+rect metal1 [expr {$quad_start - 0.6}] [expr {$upper_ring - 0.8}] [expr {$xc + $span / 2.0 + 0.78}] [expr {$upper_ring - 0.3}]
 strap_down tail [expr {$quad_start - 0.32}] [expr {$upper_ring - 0.55}] 1
 
 # Draw the folded-cascode load and the second stage
