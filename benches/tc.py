@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-# Typical corner's VREF at 27 C with code 100000, the value a production tester trims to
-TRIM_TARGET_V = 1.198132
+# Typical corner's VREF at 27 C with code 100000 on the extracted core, the value a production
+# tester trims to
+TRIM_TARGET_V = 1.196598
 
 BITS = 6
 TRIM_TEMP = 27.0
@@ -357,7 +358,7 @@ def check_sweep(temperatures, vref, check_temperatures, check_vref, tolerance=CH
     progress(f"sweep agrees with single operating points at {', '.join(f'{t:g}' for t in check_temperatures)} C")
 
 
-def measure_figures(bench, forced_code=None):
+def measure_figures(bench, forced_code=None, uncompensated=True):
     """Trim, sweep with the compensation on and off, and return the figures in print order."""
     if forced_code is None:
         progress(f"searching the trim code toward {TRIM_TARGET_V:.4f} V")
@@ -377,8 +378,11 @@ def measure_figures(bench, forced_code=None):
         "zeros": count_zeros(vref_on),
     }
 
-    # The uncompensated figure is reported only. Where an operating point with Ia and Ib
-    # steered off cannot be found it is left unprinted, and its row reads not measured.
+    # The uncompensated figure is reported only, and not for mismatch samples. Where an operating
+    # point with Ia and Ib steered off cannot be found it is left unprinted, and its row reads
+    # not measured.
+    if not uncompensated:
+        return checked(figures)
     off_grid = np.unique(np.append(temperatures[::OFF_EVERY], SWEEP_STOP))
     try:
         off_t, vref_off = bench.points(f"tc_points_{code:02d}_comp_off", code, True, off_grid)
@@ -388,6 +392,10 @@ def measure_figures(bench, forced_code=None):
         progress(f"solved code {code} with comp off at {len(off_t)} points: "
                  f"VREF {vref_off.min():.6f} V to {vref_off.max():.6f} V")
         figures["box_off_ppm"] = box_ppm(off_t, vref_off)
+    return checked(figures)
+
+
+def checked(figures):
     if not all(math.isfinite(value) for value in figures.values()):
         raise MeasurementError(f"a figure is not finite: {figures}")
     return figures
@@ -411,7 +419,7 @@ def main(argv=None):
         progress(f"corner {os.environ['SIGNOFF_CORNER']}, mismatch sample {sample}")
         bench = Bench(os.environ["SIGNOFF_DIR"], Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                       Path(os.environ["SIGNOFF_NETLIST"]).resolve(), args.top.resolve(), args.keep)
-        figures = measure_figures(bench, args.code)
+        figures = measure_figures(bench, args.code, uncompensated=sample == "none")
     except (MeasurementError, OSError) as error:
         progress(f"failed: {error}")
         return 1

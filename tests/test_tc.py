@@ -15,6 +15,8 @@ SCRIPT = ROOT / "benches" / "tc.py"
 STANDIN = CASES / "tc_standin_top.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
 FIGURES = ["code", "vref_trim_v", "box_ppm", "box_off_ppm", "zeros"]
+# A mismatch sample skips the uncompensated curve
+SAMPLE_FIGURES = ["code", "vref_trim_v", "box_ppm", "zeros"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -155,10 +157,10 @@ def run_script(folder, *options, seed=None, mos="mos_tt", signoff=True):
     return done
 
 
-def figures_of(stdout):
+def figures_of(stdout, expected=FIGURES):
     pairs = [FIGURE_LINE.match(line).groups() for line in stdout.splitlines() if FIGURE_LINE.match(line)]
     names = [name for name, _ in pairs]
-    assert len(stdout.splitlines()) == len(pairs) and sorted(names) == sorted(FIGURES), stdout
+    assert len(stdout.splitlines()) == len(pairs) and sorted(names) == sorted(expected), stdout
     return {name: float(value) for name, value in pairs}
 
 
@@ -186,7 +188,7 @@ def test_standin_mismatch_keeps_draw(tmp_path):
         folder.mkdir()
         done = run_script(folder, "--keep", seed=seed)
         assert done.returncode == 0, done.stderr
-        figures = figures_of(done.stdout)
+        figures = figures_of(done.stdout, SAMPLE_FIGURES)
 
         # Trim and sweep are separate runs, so they agree only if they share one draw
         sweep = folder / "work" / f"tc_sweep_{int(figures['code']):02d}_comp_on_hot.txt"
