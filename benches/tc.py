@@ -19,27 +19,21 @@ BITS = 6
 TRIM_TEMP = 27.0
 SWEEP_START = -40.0
 SWEEP_STOP = 125.0
-SWEEP_STEP = 2.5
-SWEEP_SPLIT = 25.0
+SWEEP_STEP = 5.0
+OFF_STEP = 10.0
 
-# A DC temperature sweep with Ia and Ib switched off ran into false solutions, up to 5 mV off
-# VREF at alternate points, while single operating points agreed with each other and with
-# the sweep with the compensation on. The compensation-off curve is therefore made of single
-# operating points every 10 K, and the sweep with it on is checked against single points.
-OFF_EVERY = 4
-CHECK_TEMPERATURES = (SWEEP_START, SWEEP_STOP)
-CHECK_TOLERANCE_V = 50e-6
-# Single operating points start near the running core, as the macro benches do. A sweep gets
-# no such guess, because ngspice took false solutions in a temperature sweep with one.
+# Every point of a curve is its own operating point from a reset circuit. DC temperature sweeps
+# of the macro ran into false solutions (up to 5 mV, and in some mismatch samples volts, off
+# VREF) that single operating points did not share.
+# Newton starts near the running core, as in the macro benches, and a failed point is retried
+# without the guess and with gmin stepping, then with both.
 NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 "
            "v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}")
-POINT = re.compile(r"^point\s+(\S+)(?:\s+(\S+))?\s*$")
-# Retries of a failed operating point: without the guess and with gmin stepping, then with both.
-# A sweep starts without the guess, which led ngspice into false solutions in a sweep.
 POINT_ATTEMPTS = ((True, ""), (False, "gminsteps=10"), (True, "gminsteps=10"))
-SWEEP_ATTEMPTS = ((False, ""), (False, "gminsteps=10"), (True, "gminsteps=10"))
+POINT = re.compile(r"^point\s+(\S+)\s*$")
+VALUE = re.compile(r"^vref_point\s*=\s*(\S+)\s*$")
 
-# Steps of VREF smaller than this between two sweep points keep the previous slope sign,
+# Steps of VREF smaller than this between two points of a curve keep the previous slope sign,
 # so solver noise on a flat stretch is not counted as zeros of dVREF/dT.
 NOISE_STEP_V = 0.2e-6
 
@@ -49,7 +43,6 @@ DEFAULT_TOP = HERE.parent / "cells" / "bgr_top.spice"
 
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-HEADER_NAMES = ["temp-sweep", "v(vref)"]
 LOG_ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"[Tt]imestep too small|no such command|is not a valid .* line, ignored|"
@@ -65,68 +58,37 @@ def progress(text):
     print(f"tc: {text}", file=sys.stderr, flush=True)
 
 
+def grid(step):
+    """Temperatures from SWEEP_START to SWEEP_STOP in steps, with the trim temperature added."""
+    count = round((SWEEP_STOP - SWEEP_START) / step) + 1
+    return np.union1d(SWEEP_START + step * np.arange(count), [TRIM_TEMP])
+
+
 def sweep_temperatures():
-    count = round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1
-    return SWEEP_START + SWEEP_STEP * np.arange(count)
-
-
-def half_sweep_temperatures():
-    """Temperatures of the cold and the hot half sweep, each starting at SWEEP_SPLIT."""
-    temperatures = sweep_temperatures()
-    return temperatures[temperatures <= SWEEP_SPLIT][::-1], temperatures[temperatures >= SWEEP_SPLIT]
-
-
-def join_halves(cold, hot):
-    """One rising sweep from a cold half and a hot half that both start at SWEEP_SPLIT."""
-    return np.concatenate([np.asarray(cold)[::-1], np.asarray(hot)[1:]])
-
-
-def parse_wrdata(path, temperatures):
-    """VREF from a wrdata file of v(vref) against temperature, checked point by point."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0] != HEADER_NAMES:
-        raise MeasurementError(f"{path} does not start with the columns {' '.join(HEADER_NAMES)}")
-
-    rows = lines[1:]
-    if len(rows) != len(temperatures):
-        raise MeasurementError(f"{path} holds {len(rows)} points, not {len(temperatures)}")
-
-    values = []
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
-            raise MeasurementError(f"{path} line {number} is not two numbers: {' '.join(fields)}")
-        values.append([float(field) for field in fields])
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    if not np.allclose(table[:, 0], temperatures, rtol=0, atol=1e-6):
-        raise MeasurementError(f"{path} was not swept at the expected temperatures")
-    return table[:, 1]
+    return grid(SWEEP_STEP)
 
 
 def parse_points(text, temperatures, source="the log"):
-    """VREF of each solved point from the 'point T V' lines of a run, keyed by temperature.
+    """VREF of each solved point of a run, keyed by temperature.
 
-    A point whose operating point failed prints its temperature alone and is left out, and a
-    run that printed no point at all solved none.
+    Each point prints a 'point T' line and, once its operating point is found, a 'vref_point = V'
+    line. A point without a value is left out, and a run that printed no point solved none.
     """
-    solved, seen = {}, []
+    seen, solved, current = [], {}, None
     for line in text.splitlines():
-        match = POINT.match(line.strip())
-        if not match:
-            continue
-        temperature, value = match.groups()
-        if not NUMBER.fullmatch(temperature) or (value and not NUMBER.fullmatch(value)):
-            raise MeasurementError(f"{source} holds a garbled point line: {line.strip()}")
-        seen.append(float(temperature))
-        if value:
-            if not math.isfinite(float(value)):
-                raise MeasurementError(f"{source} holds a value that is not finite")
-            solved[float(temperature)] = float(value)
-    # A deck that stopped before its first point solved nothing and is retried
+        line = line.strip()
+        point, value = POINT.match(line), VALUE.match(line)
+        if point:
+            if not NUMBER.fullmatch(point.group(1)):
+                raise MeasurementError(f"{source} holds a garbled point line: {line}")
+            current = float(point.group(1))
+            seen.append(current)
+        elif value:
+            if current is None or current in solved:
+                raise MeasurementError(f"{source} holds a value outside a point: {line}")
+            if not NUMBER.fullmatch(value.group(1)) or not math.isfinite(float(value.group(1))):
+                raise MeasurementError(f"{source} holds a value that is not a finite number: {line}")
+            solved[current] = float(value.group(1))
     if not seen:
         return {}
     if len(seen) != len(temperatures) or not np.allclose(seen, temperatures, rtol=0, atol=1e-6):
@@ -138,9 +100,9 @@ def box_ppm(temperatures, vref, reference=TRIM_TEMP):
     """Box coefficient in ppm/C, normalised to VREF at the reference temperature."""
     temperatures, vref = np.asarray(temperatures, float), np.asarray(vref, float)
     if len(vref) < 2 or len(vref) != len(temperatures) or np.any(np.diff(temperatures) <= 0):
-        raise MeasurementError("a box coefficient needs a sweep of rising temperatures")
+        raise MeasurementError("a box coefficient needs a curve of rising temperatures")
     if not temperatures[0] <= reference <= temperatures[-1]:
-        raise MeasurementError(f"{reference} C lies outside the sweep")
+        raise MeasurementError(f"{reference} C lies outside the curve")
 
     at_reference = np.interp(reference, temperatures, vref)
     span = temperatures[-1] - temperatures[0]
@@ -201,7 +163,7 @@ def spiceinit_lines():
 
 # Every run of a sample is its own ngspice process on the same header, netlist, top level and
 # fixture, and only the .param line after the fixture differs. The mismatch draw is made from
-# .option seed while the netlist is expanded, so every trim and sweep run sees the same devices.
+# .option seed while the netlist is expanded, so every trim and curve run sees the same devices.
 class Bench:
     """Decks of one corner or sample, run in SIGNOFF_DIR."""
 
@@ -212,69 +174,6 @@ class Bench:
                 raise MeasurementError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
-
-    def write_deck(self, name, code, comp_off, start, stop, step, guess=False, options=""):
-        bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
-        lines = [
-            f"tc {name}, code {code:0{BITS}b}, comp {'off' if comp_off else 'on'}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f'.include "{self.top}"',
-            f'.include "{FIXTURE}"',
-            f".param {bits} comp_off={int(comp_off)}",
-            # Tighten the Newton tolerances, because the default reltol lets VREF wander by
-            # hundreds of microvolts between neighbouring points of a temperature sweep.
-            f".options reltol=1e-5 vntol=1e-8 abstol=1e-12 {options}",
-            NODESET if guess else "",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"dc temp {start:g} {stop:g} {step:g}",
-            f"wrdata {name}.txt v(vref)",
-            ".endc",
-            ".end",
-        ]
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        return deck
-
-    def simulate(self, name, code, comp_off, start, stop, step):
-        """A DC temperature sweep, retried with other starting aids where its operating point fails."""
-        failures = []
-        for attempt, (guess, options) in enumerate(SWEEP_ATTEMPTS, start=1):
-            try:
-                return self.simulate_once(name, code, comp_off, start, stop, step, guess, options)
-            except MeasurementError as error:
-                failures.append(str(error))
-                if attempt < len(SWEEP_ATTEMPTS):
-                    progress(f"retrying {name}: {error}")
-        raise MeasurementError(f"{name} failed {len(failures)} times, last: {failures[-1]}")
-
-    def simulate_once(self, name, code, comp_off, start, stop, step, guess, options):
-        if not 0 <= code < 1 << BITS:
-            raise MeasurementError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
-        count = round((stop - start) / step) + 1
-        temperatures = start + step * np.arange(count)
-        data, log = self.folder / f"{name}.txt", self.folder / f"{name}.log"
-        data.unlink(missing_ok=True)
-        deck = self.write_deck(name, code, comp_off, start, stop, step, guess, options)
-
-        # Run in the folder so that ngspice reads this run's .spiceinit and no other
-        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder)}
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if LOG_ERROR.search(line)]
-        if errors:
-            raise MeasurementError(f"ngspice reported '{errors[0]}' on {deck}, see {log}")
-        if done.returncode != 0:
-            raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
-
-        vref = parse_wrdata(data, temperatures)
-        if not self.keep:
-            deck.unlink()
-            data.unlink()
-        return temperatures, vref
 
     def points(self, name, code, comp_off, temperatures):
         """VREF from a separate operating point at each temperature, retried where one fails."""
@@ -291,7 +190,10 @@ class Bench:
         if missing:
             raise MeasurementError(f"no operating point of {name} at {', '.join(f'{t:g}' for t in missing)} C "
                                    f"in {len(POINT_ATTEMPTS)} attempts, see {self.folder}")
-        return np.array(temperatures), np.array([values[t] for t in temperatures])
+        table = np.array([[t, values[t]] for t in temperatures])
+        if self.keep:
+            np.savetxt(self.folder / f"{name}.txt", table, fmt="%.10g", header="temperature vref")
+        return table[:, 0], table[:, 1]
 
     def solve_points(self, name, code, comp_off, temperatures, guess, options):
         bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
@@ -309,8 +211,8 @@ class Bench:
         # Reset before each point, because an operating point started from the last one failed
         # where a fresh one converged
         for temperature in temperatures:
-            lines += ["reset", f"option temp={temperature:g}", "op", "let vref_point = v(vref)",
-                      f'echo "point {temperature:g} $&vref_point"', "unlet vref_point", "destroy all"]
+            lines += ["reset", f"option temp={temperature:g}", f'echo "point {temperature:g}"', "op",
+                      "let vref_point = v(vref)", "print vref_point", "destroy all"]
         lines += [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
@@ -328,38 +230,20 @@ class Bench:
         return values
 
     def trim_vref(self, code):
-        _, vref = self.simulate(f"tc_trim_{code:02d}", code, False, TRIM_TEMP, TRIM_TEMP, 1.0)
+        _, vref = self.points(f"tc_trim_{code:02d}", code, False, [TRIM_TEMP])
         progress(f"code {code} ({code:0{BITS}b}) gives VREF {vref[0]:.6f} V at {TRIM_TEMP:g} C")
         return vref[0]
 
-    def sweep(self, code, comp_off):
+    def curve(self, code, comp_off, temperatures):
         mode = "off" if comp_off else "on"
-
-        # Sweep outward from room temperature in two runs, because the operating point that
-        # starts a sweep is found far more reliably there than at either end of the range.
-        name = f"tc_sweep_{code:02d}_comp_{mode}"
-        cold_t, cold_v = self.simulate(f"{name}_cold", code, comp_off, SWEEP_SPLIT, SWEEP_START, -SWEEP_STEP)
-        hot_t, hot_v = self.simulate(f"{name}_hot", code, comp_off, SWEEP_SPLIT, SWEEP_STOP, SWEEP_STEP)
-        expected_cold, expected_hot = half_sweep_temperatures()
-        if not (np.allclose(cold_t, expected_cold) and np.allclose(hot_t, expected_hot)):
-            raise MeasurementError(f"the two half sweeps of {name} do not join on the sweep grid")
-        temperatures, vref = join_halves(cold_t, hot_t), join_halves(cold_v, hot_v)
-        progress(f"swept code {code} with comp {mode}: VREF {vref.min():.6f} V to {vref.max():.6f} V")
+        temperatures, vref = self.points(f"tc_points_{code:02d}_comp_{mode}", code, comp_off, temperatures)
+        progress(f"solved code {code} with comp {mode} at {len(temperatures)} points: "
+                 f"VREF {vref.min():.6f} V to {vref.max():.6f} V")
         return temperatures, vref
 
 
-def check_sweep(temperatures, vref, check_temperatures, check_vref, tolerance=CHECK_TOLERANCE_V):
-    """Fail when the sweep strays from single operating points at the check temperatures."""
-    for temperature, expected in zip(check_temperatures, check_vref):
-        swept = np.interp(temperature, temperatures, vref)
-        if abs(swept - expected) > tolerance:
-            raise MeasurementError(f"the sweep gives {swept:.6f} V at {temperature:g} C where a single "
-                                   f"operating point gives {expected:.6f} V")
-    progress(f"sweep agrees with single operating points at {', '.join(f'{t:g}' for t in check_temperatures)} C")
-
-
 def measure_figures(bench, forced_code=None, uncompensated=True):
-    """Trim, sweep with the compensation on and off, and return the figures in print order."""
+    """Trim, solve the curves with the compensation on and off, and return the figures in print order."""
     if forced_code is None:
         progress(f"searching the trim code toward {TRIM_TARGET_V:.4f} V")
         code, vref_trim = search_code(bench.trim_vref, TRIM_TARGET_V)
@@ -367,10 +251,7 @@ def measure_figures(bench, forced_code=None, uncompensated=True):
         code, vref_trim = forced_code, bench.trim_vref(forced_code)
     progress(f"trimmed to code {code} ({code:0{BITS}b})")
 
-    temperatures, vref_on = bench.sweep(code, comp_off=False)
-    check_t, check_v = bench.points(f"tc_check_{code:02d}", code, False, CHECK_TEMPERATURES)
-    check_sweep(temperatures, vref_on, check_t, check_v)
-
+    temperatures, vref_on = bench.curve(code, False, sweep_temperatures())
     figures = {
         "code": code,
         "vref_trim_v": vref_trim,
@@ -383,14 +264,11 @@ def measure_figures(bench, forced_code=None, uncompensated=True):
     # not measured.
     if not uncompensated:
         return checked(figures)
-    off_grid = np.unique(np.append(temperatures[::OFF_EVERY], SWEEP_STOP))
     try:
-        off_t, vref_off = bench.points(f"tc_points_{code:02d}_comp_off", code, True, off_grid)
+        off_t, vref_off = bench.curve(code, True, grid(OFF_STEP))
     except MeasurementError as error:
         progress(f"box_off_ppm not measured: {error}")
     else:
-        progress(f"solved code {code} with comp off at {len(off_t)} points: "
-                 f"VREF {vref_off.min():.6f} V to {vref_off.max():.6f} V")
         figures["box_off_ppm"] = box_ppm(off_t, vref_off)
     return checked(figures)
 

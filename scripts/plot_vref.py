@@ -14,17 +14,14 @@ import tc  # noqa: E402
 
 
 def load(folder, code, mode):
-    # join the two half sweeps that tc writes with --keep
-    name = f"tc_sweep_{code:02d}_comp_{mode}"
-    cold_t, hot_t = tc.half_sweep_temperatures()
-    cold = tc.parse_wrdata(folder / f"{name}_cold.txt", cold_t)
-    hot = tc.parse_wrdata(folder / f"{name}_hot.txt", hot_t)
-    return tc.join_halves(cold_t, hot_t), tc.join_halves(cold, hot)
+    # the curve that tc writes with --keep
+    table = np.loadtxt(folder / f"tc_points_{code:02d}_comp_{mode}.txt")
+    return table[:, 0], table[:, 1]
 
 
 def main():
     folder, code, output = Path(sys.argv[1]), int(sys.argv[2]), Path(sys.argv[3])
-    print(f"plot_vref: reading the sweeps of code {code} in {folder}")
+    print(f"plot_vref: reading the curves of code {code} in {folder}")
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for mode, label in (("on", "Ia and Ib on"), ("off", "Ia and Ib off")):
         temperatures, vref = load(folder, code, mode)
@@ -32,7 +29,7 @@ def main():
         axis.plot(temperatures, vref * 1e3, label=f"{label}, {box:.1f} ppm/C")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title(f"VREF after trim, tt, schematic, code {code:06b}", fontsize=10)
+    axis.set_title(f"VREF after trim, tt, extracted core, code {code:06b}", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

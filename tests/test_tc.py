@@ -33,14 +33,22 @@ def three_zero_curve(temperature):
     return 1.2 + 1e-10 * (np.polyval(antiderivative, temperature) - np.polyval(antiderivative, 30.0))
 
 
+def read_case(name, temperatures=None):
+    """VREF of a point log from tests/cases, in the order of the grid."""
+    temperatures = TEMPERATURES if temperatures is None else temperatures
+    solved = tc.parse_points((CASES / name).read_text(), temperatures, name)
+    return np.array([solved[t] for t in temperatures])
+
+
 def test_sweep_grid():
-    assert len(TEMPERATURES) == 67
+    assert len(TEMPERATURES) == 35
     assert TEMPERATURES[0] == -40.0 and TEMPERATURES[-1] == 125.0
-    assert np.allclose(np.diff(TEMPERATURES), 2.5)
+    assert 27.0 in TEMPERATURES
+    assert np.allclose(np.diff(TEMPERATURES[TEMPERATURES != 27.0]), 5.0)
 
 
 def test_three_zeros():
-    vref = tc.parse_wrdata(CASES / "tc_three_zeros.txt", TEMPERATURES)
+    vref = read_case("tc_three_zeros.log")
     assert np.allclose(vref, three_zero_curve(TEMPERATURES), rtol=0, atol=1e-9)
 
     # Extremes sit at the ends and at the roots, which lie on the grid
@@ -52,7 +60,7 @@ def test_three_zeros():
 
 
 def test_monotonic_line():
-    vref = tc.parse_wrdata(CASES / "tc_line.txt", TEMPERATURES)
+    vref = read_case("tc_line.log")
     assert tc.box_ppm(TEMPERATURES, vref) == pytest.approx(50e-6 / 1.2 * 1e6, rel=1e-3)
     assert tc.count_zeros(vref) == 0
 
@@ -63,14 +71,14 @@ def test_monotonic_line():
 
 
 def test_ripple_below_noise_floor():
-    vref = tc.parse_wrdata(CASES / "tc_ripple.txt", TEMPERATURES)
+    vref = read_case("tc_ripple.log")
     assert tc.count_zeros(vref) == 1
     assert tc.count_zeros(vref, noise=0.0) > 1
 
 
 def test_box_rejects_reference_outside_sweep():
     with pytest.raises(tc.MeasurementError):
-        tc.box_ppm(TEMPERATURES[30:], three_zero_curve(TEMPERATURES[30:]))
+        tc.box_ppm(TEMPERATURES[20:], three_zero_curve(TEMPERATURES[20:]))
 
 
 # Trim pick and search
@@ -116,17 +124,32 @@ def test_search_reaches_end_codes(target, expected):
 
 # Missing and garbled output
 
-@pytest.mark.parametrize("name", ["tc_absent.txt", "tc_short.txt", "tc_nonnumeric.txt", "tc_nan.txt"])
+@pytest.mark.parametrize("name", ["tc_short.log", "tc_nonnumeric.log", "tc_nan.log"])
 def test_bad_output_fails(name):
     with pytest.raises(tc.MeasurementError):
-        tc.parse_wrdata(CASES / name, TEMPERATURES)
+        tc.parse_points((CASES / name).read_text(), TEMPERATURES, name)
+
+
+def test_failed_point_is_left_out():
+    solved = tc.parse_points((CASES / "tc_failed_point.log").read_text(), TEMPERATURES)
+    assert len(solved) == len(TEMPERATURES) - 1 and TEMPERATURES[15] not in solved
+
+
+def test_run_without_points_solves_none():
+    assert tc.parse_points("Error: the deck stopped before its control section\n", TEMPERATURES) == {}
 
 
 def test_wrong_grid_fails():
+    text = (CASES / "tc_three_zeros.log").read_text()
     with pytest.raises(tc.MeasurementError):
-        tc.parse_wrdata(CASES / "tc_three_zeros.txt", TEMPERATURES + 1.0)
+        tc.parse_points(text, TEMPERATURES + 1.0)
     with pytest.raises(tc.MeasurementError):
-        tc.parse_wrdata(CASES / "tc_three_zeros.txt", np.array([27.0]))
+        tc.parse_points(text, np.array([27.0]))
+
+
+def test_value_outside_point_fails():
+    with pytest.raises(tc.MeasurementError):
+        tc.parse_points("vref_point = 1.2\npoint 27\n", np.array([27.0]))
 
 
 # Runs of the script
@@ -190,11 +213,9 @@ def test_standin_mismatch_keeps_draw(tmp_path):
         assert done.returncode == 0, done.stderr
         figures = figures_of(done.stdout, SAMPLE_FIGURES)
 
-        # Trim and sweep are separate runs, so they agree only if they share one draw
-        sweep = folder / "work" / f"tc_sweep_{int(figures['code']):02d}_comp_on_hot.txt"
-        hot = np.arange(25.0, 125.1, 2.5)
-        vref = tc.parse_wrdata(sweep, hot)
-        assert np.interp(27.0, hot, vref) == pytest.approx(figures["vref_trim_v"], abs=20e-6)
+        # Trim and curve are separate runs, so they agree only if they share one draw
+        table = np.loadtxt(folder / "work" / f"tc_points_{int(figures['code']):02d}_comp_on.txt")
+        assert np.interp(27.0, table[:, 0], table[:, 1]) == pytest.approx(figures["vref_trim_v"], abs=1e-9)
         results.append(figures)
     assert results[0]["vref_trim_v"] != results[1]["vref_trim_v"]
 
