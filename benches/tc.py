@@ -25,11 +25,15 @@ OFF_STEP = 10.0
 # Every point of a curve is its own operating point from a reset circuit. DC temperature sweeps
 # of the macro ran into false solutions (up to 5 mV, and in some mismatch samples volts, off
 # VREF) that single operating points did not share.
-# Newton starts near the running core, as in the macro benches, and a failed point is retried
-# without the guess and with gmin stepping, then with both.
+# Newton starts near the running core, as in the macro benches. A failed point is retried
+# without the guess and with gmin stepping, and then from a power-up transient at that
+# temperature, read once VREF has settled, because a few points at -40 C to -15 C found no
+# operating point at all while the transient always settled.
 NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 "
            "v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}")
-POINT_ATTEMPTS = ((True, ""), (False, "gminsteps=10"), (True, "gminsteps=10"))
+POINT_ATTEMPTS = (("op", True, ""), ("op", False, "gminsteps=10"),
+                  ("tran", False, "method=gear reltol=1e-6 vntol=1e-9 abstol=1e-13"))
+SETTLED_V = 10e-6
 POINT = re.compile(r"^point\s+(\S+)\s*$")
 VALUE = re.compile(r"^vref_point\s*=\s*(\S+)\s*$")
 
@@ -179,13 +183,14 @@ class Bench:
         """VREF from a separate operating point at each temperature, retried where one fails."""
         temperatures = [float(value) for value in temperatures]
         values = {}
-        for attempt, (guess, options) in enumerate(POINT_ATTEMPTS, start=1):
+        for attempt, (mode, guess, options) in enumerate(POINT_ATTEMPTS, start=1):
             missing = [t for t in temperatures if t not in values]
             if not missing:
                 break
             if attempt > 1:
-                progress(f"retrying {len(missing)} operating points of {name} with {options or 'no guess'}")
-            values |= self.solve_points(f"{name}_{attempt}", code, comp_off, missing, guess, options)
+                how = "a power-up transient" if mode == "tran" else options or "no guess"
+                progress(f"retrying {len(missing)} operating points of {name} with {how}")
+            values |= self.solve_points(f"{name}_{attempt}", code, comp_off, missing, mode, guess, options)
         missing = [t for t in temperatures if t not in values]
         if missing:
             raise MeasurementError(f"no operating point of {name} at {', '.join(f'{t:g}' for t in missing)} C "
@@ -195,7 +200,7 @@ class Bench:
             np.savetxt(self.folder / f"{name}.txt", table, fmt="%.10g", header="temperature vref")
         return table[:, 0], table[:, 1]
 
-    def solve_points(self, name, code, comp_off, temperatures, guess, options):
+    def solve_points(self, name, code, comp_off, temperatures, mode, guess, options):
         bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
         lines = [
             f"tc {name}, code {code:0{BITS}b}, comp {'off' if comp_off else 'on'}, single points",
@@ -211,8 +216,17 @@ class Bench:
         # Reset before each point, because an operating point started from the last one failed
         # where a fresh one converged
         for temperature in temperatures:
-            lines += ["reset", f"option temp={temperature:g}", f'echo "point {temperature:g}"', "op",
-                      "let vref_point = v(vref)", "print vref_point", "destroy all"]
+            lines += ["reset", f"option temp={temperature:g}", f'echo "point {temperature:g}"']
+            if mode == "op":
+                lines += ["op", "let vref_point = v(vref)", "print vref_point"]
+            else:
+                # Supplies step up at 0 s and the kicker starts the core; the value is taken only
+                # when VREF moved by less than SETTLED_V over the last 10 us
+                lines += ["tran 20n 40u 0 50n uic",
+                          "meas tran vref_point avg v(vref) from=30u to=40u",
+                          "meas tran vref_pp pp v(vref) from=30u to=40u",
+                          f"if vref_pp lt {SETTLED_V:g}", "print vref_point", "end"]
+            lines += ["destroy all"]
         lines += [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")

@@ -13,6 +13,7 @@ C {iopin.sym} -400 -200 0 0 {name=p3 lab=vg}
 C {iopin.sym} -400 -160 0 0 {name=p4 lab=vcp}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=pd}
 C {opin.sym} -400 -80 0 0 {name=p6 lab=pd_b}
+C {iopin.sym} -400 -40 0 0 {name=p7 lab=o1}
 
 T {pd inverter} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -125,6 +126,13 @@ C {lab_pin.sym} 680 1140 0 0 {name=l58 sig_type=std_logic lab=k}
 C {lab_pin.sym} 720 1170 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1140 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {W/L 0.5/10: as MKG, opens the cascodes together with the mirror} 750 1120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1140 0 0 {name=MKO l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1110 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1140 0 0 {name=l68 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1420 1170 0 1 {name=l69 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1420 1140 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {W/L 1/0.5: holds the op-amp's o1 at vdd while s is low, so its second stage cannot hold vg up against the kick. Without it a dead core with k on was a DC solution.} 1450 1120 0 0 0.2 0.2 {}
 
 C {capa.sym} 1400 1140 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1400 1110 0 1 {name=l61 sig_type=std_logic lab=vg}

@@ -75,7 +75,7 @@ set QUAD {
 # Give each net a track on Metal4, lowest first. The tracks beside o1 end where it begins, to keep
 # its coupling to vgo and da low.
 set NETS {vss vbe r2b q2 x y vref r2a rl cz vgo mt o1 tail da fa fb nb ncas m1 m2 m3 vcp vg pd pd_b vdd}
-set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b}
+set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1}
 set TRACK_PITCH 1.0
 set TRACK_WIDTH 0.4
 

@@ -34,7 +34,7 @@ def array(prefix, count, collector, base, comment):
 def core():
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("opin", "vref"), ("opin", "vbe"), ("iopin", "x"),
              ("iopin", "y"), ("iopin", "q2"), ("iopin", "vg"), ("iopin", "vgo"), ("iopin", "vcp"),
-             ("iopin", "r2a"), ("iopin", "r2b"), ("ipin", "pd"), ("ipin", "pd_b")]
+             ("iopin", "r2a"), ("iopin", "r2b"), ("ipin", "pd"), ("ipin", "pd_b"), ("iopin", "o1")]
     notes = [
         "Every npn13G2 and rppd unit is its own instance, because the kit draws mismatch once an instance and Nx does not average it.",
         "The layout adds a ring of dummy npn13G2 units and dummy rppd units at the row ends, all tied to vss.",

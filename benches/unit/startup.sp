@@ -15,7 +15,8 @@ rvg_up vdd vg 2meg
 cvg vg 0 1p
 rvcp_up vdd vcp 2meg
 cvcp vcp 0 1p
-xdut vdd 0 vg vcp pd pd_b bgr_startup
+xdut vdd 0 vg vcp pd pd_b o1 bgr_startup
+ro1 o1 0 100meg
 cpd_b pd_b 0 20f
 
 * Bias vg of a running core from a unit diode on a PTAT sink
@@ -24,13 +25,15 @@ bbias vg_run 0 i=5u*(temper+273.15)/300.15
 vvcp_run vcp_run 0 {vdd-1.45}
 venable en_src 0 0
 renable en_src enable 1k
-xrun vdd_run 0 vg_run vcp_run enable pd_b_run bgr_startup
+xrun vdd_run 0 vg_run vcp_run enable pd_b_run o1_run bgr_startup
+ro1_run o1_run 0 100meg
 cpd_b_run pd_b_run 0 20f
 
 * Power down with vg and vcp at vdd
 vdisable dis_src 0 {vdd}
 rdisable dis_src disable 1k
-xpd vdd_pd 0 vdd_pd vdd_pd disable pd_b_pd bgr_startup
+xpd vdd_pd 0 vdd_pd vdd_pd disable pd_b_pd o1_pd bgr_startup
+ro1_pd o1_pd 0 100meg
 cpd_b_pd pd_b_pd 0 20f
 
 .control
