@@ -84,5 +84,17 @@ plots: netlist
 	SIGNOFF_DIR=$(CURDIR)/build/plots $(TC_AT_TT) --keep > build/plots.txt
 	python3 scripts/plot_vref.py build/plots $$(sed -n 's/^code = //p' build/plots.txt) doc/vref_tt.png
 
+# each leaf's unit testbench once at the crossings of the specification's ranges, results in doc/runs
+crossings: netlist
+	@mkdir -p doc/runs
+	@{ echo "# written by make crossings (scripts/crossings): each unit testbench at each crossing, schematic leaves"; \
+	scripts/crossings 4; } | tee doc/runs/crossings.txt
+
+# op-amp offset and VREF before trim over 300 samples at tt, outside CI, results in doc/runs
+offset300: netlist layout extract
+	@mkdir -p doc/runs
+	@{ echo "# written by make offset300: signoff sim offset at tt over 300 fixed-seed samples, extracted core"; \
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 8 | grep -E '^(offset|row)'; } | tee doc/runs/offset_300.txt
+
 clean:
 	rm -rf build

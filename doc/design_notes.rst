@@ -29,7 +29,7 @@ A PMOS P1 gated one replica VSG below x cannot be built with hv devices. Their t
 
 Floating node with the compensation off
 ---------------------------------------
-The first injector switched its mirror off at the top with comp_off, which left node n and the mirror's inner node floating. The operating point then failed in every stepping method. comp_off now shorts n to vss with an NMOS, so every node stays defined.
+The first injector switched its mirror off at the top with comp_off, which left node n and the mirror's inner node floating. The operating point then failed in every stepping method. comp_off then shorted n to vss with an NMOS. That fix left other nodes floating and was replaced (see "Compensation off by steering" below).
 
 Injector avalanche
 ------------------
@@ -47,18 +47,18 @@ Sweep jumps and unsettled knee nodes
 ------------------------------------
 The DC temperature sweep of the whole macro at slow_cold jumped by up to 2 mV between neighbouring points, which counted dozens of zeros and gave 103 ppm/C. At single sweep points Newton failed on a singular matrix at nodes where an rppd resistor carries no current (the idle PTAT leg of the test multiplexer, the Miller resistor's node cz). ngspice then fell back to gmin and source stepping and to a transient operating point, which left node n of the injector (3.3 MOhm) unsettled by up to 40 mV. A 1 TOhm shunt on every node (ngspice's rshunt, in the [spice] options of the sign-off configuration) keeps the matrix regular, and the sweep at slow_cold is now smooth (4.3 ppm/C). The shunt draws 1.2 pA from vref and changes the current in R3 by 3 ppm. The same change let the whole-macro transient at slow_cold pass the removal of vdd_lv, where it had stopped with "timestep too small".
 
-Kicker on at the fast corner (open)
------------------------------------
+Kicker on at the fast corner (closed by the rework below)
+--------------------------------------------------------
 At ff, 3.6 V and below about -28 C, the start-up pull-down MNL (0.5/50 um with the full supply on its gate) sinks more than the sense device's I_PTAT, so s falls, the kicker turns on and pulls the loop off balance (VREF +34 mV at -40 C). This gives the 171 ppm/C at fast_hot. Three fixes were tried, each with the three tc corners run through the whole macro.
 
 - A sense device of two units (16/2 um) removed the fault at fast_hot (13 ppm/C before trim), but the initial operating point at tt then failed in gmin and source stepping, and psrr and loop at slow_cold lost their operating point.
 - Three stacked pull-downs (about 1 uA) kept tt and slow_cold at 2.0 ppm/C and 4.3 ppm/C and start-up within 3.6 us, but the sweep at fast_hot lost its operating point.
 - A pull-down gated from vcp instead of pd_b removed the fault in the sweeps, but the enable transient at slow_cold stopped with "timestep too small" at the pd edge.
 
-The design keeps the single pull-down on pd_b until the start-up cell is reworked.
+The start-up cell was then reworked (see "Start-up kicker rework").
 
-Trim range under mismatch (open)
---------------------------------
+Trim range under mismatch (first cut)
+-------------------------------------
 In 11 of the 20 mismatch samples of tc_mismatch the trim search ends at code 000000 or 111111, with VREF at 27 C up to 35 mV from the target (1.233 V at code 111111). The spread before trim is therefore much larger than the 3.7 mV sigma of the offset budget. The largest contributors are not identified yet. The small subthreshold mirrors of the curvature cells (1/8 um, 0.5/50 um and 2/4 um devices at 10 nA to 150 nA) are the first suspects.
 
 Trim ladder switches (open)
@@ -67,7 +67,7 @@ The closed switches of the ladder add up to 268 Ohm at ss, 3.0 V and 125 C, 0.31
 
 Start-up pull-down strength
 ---------------------------
-MNL was meant to sink about 1 uA, but a W/L of 0.01 with the full supply on its gate sinks about 3 uA. This costs 3 uA of supply current and is the cause of the fast-corner fault above.
+MNL was meant to sink about 1 uA, but a W/L of 0.01 with the full supply on its gate sinks about 3 uA. This cost 3 uA of supply current and caused the fast-corner fault above. The rework removed MNL.
 
 Testbench traps
 ---------------
@@ -78,7 +78,7 @@ Testbench traps
 - The power-down operating point of the macro converges only through ngspice's transient fallback, and an .ic on atest is lost that way. The macro bench charges atest with a tester current pulse instead.
 
 Start-up kicker rework
-======================
+----------------------
 
 The kicker now compares two currents that are both mirrored from vg. MS, one 24/6 um unit of the core mirror, carries a copy of I_PTAT into s. MR, a 6/6 um quarter unit, feeds the NMOS mirror MND and MNS, which sinks a quarter of that current from s. A weak leg (MW1 and MW2, two 0.15/50 um PMOS on pd) adds 0.1 uA to 0.35 uA to the sink, so a dead core with vg at vdd still pulls s low and the kicker fires. The release threshold is therefore about 4/3 of that leg's current, and in the running state the sink stays between 0.27 and 0.34 of the sensed current over every process corner at -40 C and 125 C, 3.0 V and 3.6 V (benches/unit/startup.sp). s then sits 28 mV to 45 mV below vdd, so the NOR that drives k draws no shoot-through. The notes below give the failures met while the rework was built.
 
@@ -102,6 +102,50 @@ PSRR and the operating-point tolerance
 --------------------------------------
 At tt the psrr figure came out at 45.1 dB or 43.5 dB at 10 kHz (75.5 dB or 49.2 dB at DC) depending on where Newton started, with VREF 16 uV apart, which is inside reltol=1e-5. With reltol=1e-7 both starting points give 44.5 dB at 10 kHz and 53.3 dB at DC. The figure at 10 kHz is therefore known to about 1.5 dB. The lowest crossing, ss, 125 C, 3.0 V, gives 40.9 dB against the 40 dB limit.
 
-Kicker held off by the op-amp (open)
-------------------------------------
+Kicker held off by the op-amp (closed by MKO, below)
+----------------------------------------------------
 At tt, -40 C the first operating point of the psrr bench converged to a second solution: VREF at 0 V, s at 0 V, k at vdd, vcp at 0.5 V and vg at 2.98 V. The op-amp's first-stage output o1 sits at 0.37 V there, so MPS sources more than the 15 uA of MKG and holds vg near vdd while the kicker stays on (35 uA from vdd). The AC sweep's own operating point gave 46.8 dB at 10 kHz, in line with the neighbouring crossings, so it most likely found the running core. ngspice does not show which state that operating point took, so a psrr figure could come from the stuck state unnoticed. No transient reached it (enable edge, 1 us and 1 ms supply ramps at every corner and crossing). In the enable runs o1 starts at vdd, because MD3 precharges it in power-down. A kick that always beats MPS needs an estimated 70 uA (by hand, MPS at full gate drive), which brings back the re-kick oscillation described above. The kicker therefore still needs a way to hold the second stage off while it kicks, or a kick into a node other than vg.
+
+Unit arrays and the drawn core
+------------------------------
+The notes below were met while Q1, Q2 and Q3 became arrays of unit instances, the op-amp was sized for offset, and bgr_core was drawn. Runs are ``signoff sim signoff/bandgap.toml BENCH`` at the corner named, on the schematic unless the extracted core is named.
+
+No operating point at -40 C with 112 unit npn13G2
+-------------------------------------------------
+With Q1 to Q3 as 112 instances and every rppd resistor as a chain of units, the startup bench at slow_cold stopped at its first time point ("trouble with xq1_1") and every bench with an operating point failed at slow_cold in gmin stepping, source stepping and the transient fallback. In power-down the diode tops x and q2 and the folding nodes fa and fb were held by nothing but 108 off npn units. MD7 to MD10 (1/0.5 um on pd) now hold them at vss, which let the startup bench settle at slow_cold (3.38 us). The enabled operating point still needed help: the [spice] options skip gmin stepping (gminsteps=0) and the benches with an operating point carry a .nodeset near the running core.
+
+Loop margin with the larger input pair
+--------------------------------------
+The 648 um2 pair and the longer folding sinks and loads cut the phase margin at tt from 78 deg to 25 deg. A sweep of variants showed both the pair and the sinks to matter, and the load mirror's pole moved onto the crossover with L = 16 um (20 deg at fast_hot). The Miller capacitor grew from 25 um to 30 um a side and the nulling resistor from 26 kOhm to 180 kOhm, above 1/gm of MPS, so its zero leads the phase at the crossover (70 deg at tt, 75 deg at slow_cold, 60 deg at fast_hot on the schematic). The loop bench also resets the circuit before each AC run: started from the last solution, source stepping failed and the transient fallback gave a different operating point and a wrong margin.
+
+False solutions in DC temperature sweeps
+----------------------------------------
+The DC temperature sweep of the whole macro took false solutions. With Ia and Ib off, VREF alternated by 4 mV to 40 mV between neighbouring points, and with a .nodeset in the deck the compensated curve did the same. Tighter tolerances, other pivoting, more iterations and finer steps (down to 0.25 K) did not help, and ngspice accepted the points without a warning. Under mismatch the compensated sweep gave VREF from -0.69 V to 1.21 V in one sample, which the tc bench caught by comparing the sweep with single operating points at -40 C and 125 C. Single operating points from a reset circuit agreed with each other, so tc now solves every point of a curve on its own (5 K steps and 27 C), retries a failed point without the guess and with gmin stepping, and then reads VREF from a power-up transient at that temperature once it has settled to 10 uV.
+
+Compensation off by steering
+----------------------------
+With comp_off, the cells shorted the injector's knee node and the extractor's gate node to vss. This left high-impedance nodes (the Ia mirror's diode node, Qb's collector) near a threshold, and Pm leaked up to 100 nA into x. Both cells now keep running with comp_off set: Ia goes to vss through Ndump instead of into x through Non, and Ib comes from vdd through Pdump instead of from q2 through Non. The extractor's replica current and its return mirror run in both states, so comp_off removes only Ia and Ib. Pdump is weak (0.5/10 um), because it shares its gate with Non and both conduct during an edge of comp_off_b.
+
+Knees after the change to unit arrays
+-------------------------------------
+With 96 units in Q2, VBE of q2 is about 64 mV lower than with 8, and the extractor's knee fell below -28 C (benches/unit/extract.sp with the stand-in at Q2's current density). R4 went from 7500 um to 6300 um (knee near 0 C, Ib 43 nA at -40 C). The injector's knee sat at 37 C with 74 nA of Ia at 125 C, which raised the whole hot half. R3 went from 6500 um to 5400 um and Pd:Pm became 3:2 (knee near 68 C, Ia 35 nA at 125 C). tc at tt went from 18.9 ppm/C to 4.2 ppm/C.
+
+Second DC solution with the kicker on
+-------------------------------------
+Single operating points at tt landed at some temperatures in a state with VREF at 0 V. With the core dead the op-amp has no bias, its first-stage output o1 settles near 0.4 V, and the second stage MPS sources more than the 15 uA of the kick, so vg stays near vdd with k on. No transient reached this state. MKO (1/0.5 um PMOS in bgr_startup, gate on the sense node s) now holds o1 at vdd whenever s is low, so MPS is off while the kicker runs. o1 became a port of bgr_core and bgr_startup. After the change no single operating point of tc at the three corners gave VREF below 1 V.
+
+Op-amp offset
+-------------
+The first sizing of the op-amp for offset (pair 36/9 um, four devices, sinks 10/30 um, loads 2/8 um) gave 0.62 mV sigma over 100 samples at tt, above the 0.5 mV of the specification. The pair's W/L was raised to 16 (72/4.5 um, same area), which raises its gm and lowers the share of the sinks and loads, and gave 0.47 mV. Longer loads (2/16 um) were tried as well, but took the phase margin at fast_hot to 20 deg.
+
+Self-heating lost in extraction
+-------------------------------
+Magic's netlist of bgr_core has no selft=0 on the npn13G2 units, so the kit's default self-heating applies, and at zero current (the dummies, power-down) the model gives NaN and no operating point is found. layout/selft.py writes a copy of signoff's extraction with selft=0 on every npn13G2, which the configurations name as the extracted netlist. signoff's own extraction cannot carry it, which is listed as a tool item.
+
+Phase margin on the extracted core
+----------------------------------
+With the pair at W/L 16, the extracted core first gave 44.8 deg at fast_hot. Removing capacitance from single nets in copies of the extraction showed o1 (with the 180 kOhm nulling resistor) and da to cost most of the margin, because o1, vgo and da ran about 300 um side by side on Metal4. Moving MD1, MD3 and MD4 beside the load and reordering the tracks took fast_hot to 47.9 deg. A larger Miller capacitor (34 um a side) was tried, but the layout's straps do not follow the capacitor's size, so LVS and DRC failed, and it was not kept.
+
+Layout rule errors from the kit's generator
+-------------------------------------------
+The generator's gate pads on the 0.5 um devices (MD1 to MD10, MRL) are under the Metal2 minimum area (M2.d), so the script lengthens them. A Metal1 strip joining the guard rings came within 0.185 um of the gate pads (M1.e), so the strip now sits 0.3 um below the rings and touches them only at their corners.
