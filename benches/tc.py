@@ -233,11 +233,12 @@ class Bench:
         log = self.folder / f"{name}.log"
 
         # A point whose operating point fails prints no value and is retried, so the errors
-        # of this log are not fatal on their own
+        # of this log are not fatal on their own. ngspice's notes go to stderr and can split a
+        # line of stdout, so they are kept in a log of their own.
         environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder)}
-        with open(log, "w") as stream:
+        with open(log, "w") as stream, open(log.with_suffix(".err"), "w") as notes:
             subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+                           stdin=subprocess.DEVNULL, stdout=stream, stderr=notes)
         values = parse_points(log.read_text(errors="replace"), temperatures, log)
         if not self.keep:
             deck.unlink()

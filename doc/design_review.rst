@@ -34,7 +34,7 @@ First review of the plan
      - Knees that depend on the MOS threshold.
      - moderate
      - Hot knee on an npn13G2 diode, cold knee on a replica-gated NMOS.
-     - Not covered yet: the knee temperatures from block benches come with the model, and tc at the corners is open.
+     - ``make crossings`` (doc/runs/crossings.txt): benches/unit/inject.sp and extract.sp at six crossings, knees at 57 C to 85 C (Ia) and -14 C to 20 C (Ib); tc at the three corners on the extracted core (see the README's table). The knees move by up to 28 K between corners, more than the plan expected, so the curvature correction is weakest at HBT wcs against rppd bcs.
    * - R5
      - Start-up budget needs a crossover of at least 400 kHz at slow_cold.
      - moderate
@@ -44,7 +44,7 @@ First review of the plan
      - Trim range arithmetic.
      - moderate
      - The tc bench prints its code.
-     - tc prints code 32 at tt, 41 at slow_cold and 27 at fast_hot, none at an end. In 11 of the 20 mismatch samples the code ends at 000000 or 111111 (listed). The 300-sample run outside CI is not done yet.
+     - tc prints code 32 at tt, 41 at slow_cold and 27 at fast_hot on the extracted core, and the project rows trim_code_corners and trim_code_mismatch hold the code between 1 and 62 at every corner and over the 20 samples. The 300-sample run outside CI is not done yet (listed).
    * - R7
      - Ladder switch resistance budgeted at its best corner.
      - moderate
@@ -54,7 +54,7 @@ First review of the plan
      - Offset budget left no room for the load.
      - moderate
      - Sinks and load at gm/Id under 9 /V.
-     - tc_mismatch, 20 samples: worst 92.4 ppm/C, met, but the trim saturates in 11 samples (listed). The 300-sample offset run outside CI is not done yet.
+     - The offset bench over 100 samples at tt (project row offset_sigma): 0.47 mV sigma on the schematic core. The 300-sample offset run outside CI (``make offset300``) is not done yet (listed).
    * - R9
      - Level shifters keep their state when vdd_lv is removed.
      - moderate
@@ -118,3 +118,121 @@ The injector, the second-stage load and the split of vgo from vg changed after t
      - minor
      - The design target is read as 45 dB, the limit stays 40 dB.
      - psrr at every corner: 48.1 dB worst.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and rerun from a clean clone. Figures below name their run. "CI" is ``signoff run signoff/bandgap.toml`` on the extracted core, as recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - F1
+     - VREF before trim spread by 25 mV sigma over 20 samples, and 11 trim codes ended at 000000 or 111111. Q1 was one npn13G2 instance, and the op-amp offset was 2.4 mV sigma.
+     - serious
+     - Q1, Q2 and Q3 are arrays of 12, 96 and 4 unit instances, the mirror legs are 144 um2, and the op-amp pair is 648 um2 a side at W/L 16 with 300 um2 sinks.
+     - offset over 100 samples at tt (``signoff sim signoff/bandgap.toml offset --corner tt --samples 100 --schematic``): x - y 0.47 mV sigma, VREF before trim 8.5 mV sigma (1.8% design target missed, listed). Rows offset_sigma, vref_spread (stretch), trim_code_mismatch and tc_mismatch in CI.
+   * - F2
+     - At ff, 3.6 V and -40 C the kicker never turned off. Its sink grew with (vdd - Vt)^2 while I_PTAT fell.
+     - serious
+     - The sense compares a unit copy of I_PTAT with a quarter-unit copy, both from vg, plus a weak leg for the dead core. MKO holds the op-amp's second stage off while the kicker runs.
+     - Rows startup_crossings, psrr_crossings, idd_crossings, ramp_slow and ramp_fast at every corner with -40 C and 125 C, 3.0 V and 3.6 V, in CI. benches/unit/startup.sp at six crossings (doc/runs/crossings.txt): sink 0.27 to 0.34 of the sensed current.
+   * - F3
+     - Samples 5 and 11 of tc_mismatch reached 72 and 64 ppm/C with small offsets and mid-range codes.
+     - moderate
+     - Not found yet. The attribution by block (mm_ok=0 on the others) was not run.
+     - tc_mismatch in CI. The attribution is listed in ``signoff/pending``.
+   * - F4
+     - The loop bench printed a margin after only echoing that the feedback was positive.
+     - moderate
+     - pm_deg and ugf_khz are printed only when the gain at 1 Hz is above 0 dB and its phase within 45 deg of negative feedback, and every AC run solves its operating point afresh.
+     - loop at every corner in CI.
+   * - F5
+     - scripts/spice_run kept its own copy of the corners.
+     - minor
+     - It reads the corners from signoff/bandgap.limits.toml, with crossings set in the environment (CROSS_TEMP, CROSS_PROCESS and so on).
+     - ``make crossings`` (doc/runs/crossings.txt), which runs every unit testbench through it.
+   * - F6
+     - PSRR at ss and 125 C was 44.1 dB, 4 dB above the limit.
+     - minor
+     - None in the circuit.
+     - Row psrr_crossings in CI, on the extracted core.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - P1
+     - The rppd second-stage load would draw about 6 uA in power-down.
+     - serious as written
+     - MRL opens the load on pd_b, as in the first cut.
+     - Row ipd at every corner at 125 C, in CI.
+   * - P2
+     - The trim range held 2.85 sigma, not 3.
+     - moderate
+     - The spread is budgeted as a share of the PTAT term (1.8% a sigma).
+     - Rows trim_code_corners and trim_code_mismatch in CI. The 300-sample spread is not run (listed).
+   * - P3
+     - G and M were the values for one Q3 unit.
+     - moderate
+     - With four Q3 units R2 is 44 units over R1's 6 (G 7.3), and Ra/Rb 7 over 43 units (M 1.16).
+     - tc at tt on the extracted core, 1.86 ppm/C (``signoff sim signoff/bandgap.toml tc --corner tt,slow_cold,fast_hot --samples 0``).
+   * - P4
+     - A 0.46 mV design reads above 0.5 mV in about 28% of 20-sample draws.
+     - moderate
+     - The offset row takes 100 samples.
+     - Row offset_sigma in CI. The 0.4 mV design target is missed (0.47 mV, listed).
+   * - P5
+     - The tilt budget named M where G belongs, and left out the legs.
+     - minor
+     - Budget restated.
+     - tc_mismatch in CI.
+   * - P6
+     - Q2's units run below the card's stated VBE range.
+     - minor
+     - Recorded, no change.
+     - None beyond the tc rows.
+
+Review of the start-up hold and the compensation steering
+---------------------------------------------------------
+
+Two changes of the architecture were read by a reviewer who had only the specification and the changed plan: MKO in the start-up cell, which holds the op-amp's first-stage output o1 at vdd while the sense node is low, and comp_off steering Ia and Ib away from the core instead of starving the cells. The reviewer found the dead-core DC state removed and reported these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1
+     - Enable at slow_cold: with o1 held at vdd until the sense trips, the first stage must slew o1 down by a whole VSG of MPS, about 1 to 2 us that the start-up budget has no line for.
+     - moderate
+     - None in the circuit. The start-up rows hold the figure.
+     - Rows startup and startup_crossings in CI.
+   * - S2
+     - Nothing in CI would catch a top level that leaves MKO on a dangling o1, because no transient reached the dead state.
+     - moderate
+     - tc solves every point of its curves as a separate operating point, which found the dead state before the fix.
+     - tc at every corner in CI. A bench that forces the dead state at every corner is not built (listed).
+   * - S3
+     - Pdump and Non in the extractor share comp_off_b, so both conduct during its edges and pass 10 uA to 20 uA from vdd into q2.
+     - minor
+     - Pdump is 0.5/10 um, which limits the overlap to about 1 uA.
+     - Not covered by a run: a transient that toggles comp_off while running is not built.

@@ -2,7 +2,7 @@
 
 dabchick-ref is a 1.2 V bandgap reference hard macro for IHP SG13G2 on a 3.0 V to 3.6 V supply, built from sg13_hv MOS, npn13G2 and rppd. Its core sums a scaled VBE and a PTAT voltage, and two small currents bend VREF(T) so that dVREF/dT crosses zero three times between -40 C and 125 C (multiple-point curvature compensation, after the article "Bandgap Reference Design by Means of Multiple Point Curvature Compensation", section 4). One 27 C trim of R2 sets VREF. The macro has a start-up kicker, a power-down pin, a six-bit trim ladder and an analog test multiplexer behind 1.2 V to 3.3 V level shifters.
 
-This is a first cut. Every analog block is transistors in a schematic and works at the typical corner. The corners are not closed, no block is drawn yet, and the serial test register, the Python model and the planted faults are still to come. `signoff/pending` lists every open item.
+Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register, its flow, the Python model and two of the four planted faults are still to come. `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -24,16 +24,22 @@ This is a first cut. Every analog block is transistors in a schematic and works 
 
 | Leaf (cells/) | Function |
 |---|---|
-| bgr_core | Q1, Q2 (eight units), Q3 as a VBE multiplier, R1, fixed part of R2, cascoded PMOS mirror legs, folded two-stage Miller op-amp with an rppd load, power-down switches |
-| bgr_startup | pulls vg and vcp down while no mirrored core current is sensed, and makes pd_b |
-| bgr_inject | Ia into X above a knee where a mirrored 1/32 of I_PTAT meets VBE across R3 (npn13G2 clamp and PMOS mirror) |
-| bgr_extract | Ib out of Q2 below a knee where a mirrored 1/24 of I_PTAT meets VBE across R4 (replica-gated NMOS) |
+| bgr_core | Q1, Q2 and Q3 as 12, 96 and 4 unit npn13G2 (1:8), Q3 as a VBE multiplier, R1 and the fixed part of R2 from one rppd unit, cascoded PMOS mirror legs, folded two-stage Miller op-amp with a 648 um2 input pair and an rppd load, power-down switches; drawn |
+| bgr_startup | pulls vg and vcp down, and holds the op-amp's first-stage output o1 at vdd, while a unit copy of I_PTAT is below a quarter-unit copy; makes pd_b |
+| bgr_inject | Ia into X above a knee where a mirrored 1/32 of I_PTAT meets VBE across R3 (npn13G2 clamp and PMOS mirror); comp_off steers Ia to vss |
+| bgr_extract | Ib out of Q2 below a knee where a mirrored 1/24 of I_PTAT meets VBE across R4 (replica-gated NMOS); comp_off feeds Ib from vdd |
 | bgr_trim | six binary rppd segments of R2, each shorted by an hv NMOS switch |
 | bgr_lvok | holds every level shifter off while pd is high or vdd_lv is below about 0.6 V |
 | bgr_ls | 1.2 V to 3.3 V level shifter, four instances |
 | bgr_testmux | three hv transmission gates onto atest and a PTAT leg that runs only while selected |
 
-The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE that joins them (`bgr_macro`) and ties the op-amp output to the mirror gate line (`bgr_top`). `cells/bgr_ls.sch` and `cells/bgr_lvok.sch` are written by `scripts/schematic_ls_lvok.py`. The other schematics are hand-written text.
+The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE that joins them (`bgr_macro`) and ties the op-amp output to the mirror gate line (`bgr_top`). `cells/bgr_core.sch` is written by `scripts/schematic_core.py`, and `cells/bgr_ls.sch` and `cells/bgr_lvok.sch` by `scripts/schematic_ls_lvok.py`. The other schematics are hand-written text.
+
+## Layout
+
+![bgr_core as drawn](doc/bgr_core_layout.png)
+
+`make layout` draws bgr_core from `layout/bgr_core.tcl` into build/layout/bgr_core.gds (60485 um2). The npn units form a 10 by 16 array with a ring of dummies, Q1's 12 units in its centre, Q3's 4 units at the corners of the active units and Q2 around them. R1 and R2, Ra and Rb, and RL and Rz are rows of one rppd unit each with dummies at both ends, and the input pair is a cross-coupled quad. `make extract` writes the netlist that the macro's benches simulate. The picture is written by `layout/picture.py` (`make doc/bgr_core_layout.png`).
 
 ## Pins
 
@@ -91,14 +97,21 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 
 | Bench | Deck or command | Figures |
 |---|---|---|
-| tc | benches/tc.py: binary trim search at 27 C, then DC sweeps from 25 C down to -40 C and up to 125 C with Ia and Ib on and off | box_ppm, zeros, box_off_ppm, code, vref_trim_v |
+| tc | benches/tc.py: binary trim search at 27 C, then single operating points every 5 K from -40 C to 125 C and at 27 C with Ia and Ib on, and every 10 K with them off (not for mismatch samples) | box_ppm, zeros, box_off_ppm, code, vref_trim_v |
+| offset | benches/offset.sp: settled power-up transient at code 100000 | offset_mv (x - y), vref_v before trim |
 | startup | benches/startup.sp | settle_us |
+| ramp | benches/ramp.sp: pd low, vdd ramped in 1 ms and in 1 us | ramp_slow_us, ramp_fast_us |
 | psrr | benches/psrr.sp | psrr_10k_db, vg_track_db |
 | supply | benches/supply.sp | idd_ua, ipd_ua |
 | loop | benches/loop.sp, Tian probe between vgo and vg | pm_deg, ugf_khz |
 | macro | benches/macro.sp, test selects through the level shifters, vdd_lv removed with a select set | vref_v, printed only if every test-mux check passes |
 | noise | benches/noise.sp | vn_uvrms |
+| core | benches/core.sp in signoff/bgr_core.toml: the drawn core with its start-up cell and the ladder at code 100000 | vref_v |
+
+Two planted faults check that sign-off catches a designer's slip: `tests/faults/q3_corner_column.patch` puts the right-hand Q3 units of the layout into the dummy ring (caught by LVS), and `tests/faults/startup_sink_unit.patch` draws the start-up sink as a whole mirror unit (caught by the supply current row).
 
 The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. Of the cells only bgr_core is drawn, so that DRC has run on bgr_core alone (`signoff run signoff/bgr_core.toml`).
+
+`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), and `make offset300` records the 300-sample offset run (not run yet).
 
 Python packages come from PyPI (`requirements.txt`), and `.ci/run` installs them.
