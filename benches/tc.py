@@ -34,6 +34,7 @@ NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xd
 POINT_ATTEMPTS = (("op", True, ""), ("op", False, "gminsteps=10"),
                   ("tran", False, "method=gear reltol=1e-6 vntol=1e-9 abstol=1e-13"))
 SETTLED_V = 10e-6
+RUNNING_V = 0.5
 POINT = re.compile(r"^point\s+(\S+)\s*$")
 VALUE = re.compile(r"^vref_point\s*=\s*(\S+)\s*$")
 
@@ -208,7 +209,7 @@ class Bench:
             f'.include "{self.netlist}"',
             f'.include "{self.top}"',
             f'.include "{FIXTURE}"',
-            f".param {bits} comp_off={int(comp_off)}",
+            f".param {bits} comp_off={int(comp_off)} start_level={int(mode == 'op')}",
             f".options reltol=1e-5 vntol=1e-8 abstol=1e-12 {options}",
             NODESET if guess else "",
             ".control",
@@ -217,15 +218,20 @@ class Bench:
         # where a fresh one converged
         for temperature in temperatures:
             lines += ["reset", f"option temp={temperature:g}", f'echo "point {temperature:g}"']
+            # A solution with VREF below RUNNING_V is the core's off state, which the macro
+            # does not reach from power-up, so it is not taken and the point is retried
             if mode == "op":
-                lines += ["op", "let vref_point = v(vref)", "print vref_point"]
+                lines += ["op", "let vref_point = v(vref)", f"if vref_point gt {RUNNING_V:g}",
+                          "print vref_point", "end"]
             else:
-                # Supplies step up at 0 s and the kicker starts the core; the value is taken only
-                # when VREF moved by less than SETTLED_V over the last 10 us
-                lines += ["tran 20n 40u 0 50n uic",
+                # vdd ramps up in 0.5 us and the kicker starts the core. The value is taken only
+                # from a run that reached 40 us and in which VREF moved by less than SETTLED_V
+                # over the last 10 us.
+                lines += ["tran 20n 40u 0 50n uic", "let end_s = time[length(time) - 1]",
                           "meas tran vref_point avg v(vref) from=30u to=40u",
                           "meas tran vref_pp pp v(vref) from=30u to=40u",
-                          f"if vref_pp lt {SETTLED_V:g}", "print vref_point", "end"]
+                          "if end_s ge 39.9e-6", f"if vref_pp lt {SETTLED_V:g}", f"if vref_point gt {RUNNING_V:g}",
+                          "print vref_point", "end", "end", "end"]
             lines += ["destroy all"]
         lines += [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
@@ -266,7 +272,8 @@ def measure_figures(bench, forced_code=None, uncompensated=True):
         code, vref_trim = forced_code, bench.trim_vref(forced_code)
     progress(f"trimmed to code {code} ({code:0{BITS}b})")
 
-    temperatures, vref_on = bench.curve(code, False, sweep_temperatures())
+    # A mismatch sample takes the curve every 10 K, which halves the time of the 20-sample row
+    temperatures, vref_on = bench.curve(code, False, sweep_temperatures() if uncompensated else grid(OFF_STEP))
     figures = {
         "code": code,
         "vref_trim_v": vref_trim,

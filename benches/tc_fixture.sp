@@ -2,10 +2,11 @@
 
 * trim code and compensation, set per run
 .param bit_0=0 bit_1=0 bit_2=0 bit_3=0 bit_4=0 bit_5=0
-.param comp_off=0
+.param comp_off=0 start_level=1
 
 * supplies
-Vvdd vdd 0 {vdd}
+* A transient run sets start_level=0, so vdd ramps up from 0 V over 0.5 us.
+Vvdd vdd 0 dc {vdd} pwl(0 {vdd*start_level} 0.5u {vdd})
 Vvdd_lv vdd_lv 0 {vdd_lv}
 
 * static pins through 1 kOhm
