@@ -131,7 +131,9 @@ end
 
 echo macro: curvature currents off
 meas tran inject_node find v(xdut.xmacro.xinject.ia) at=184u > /dev/null
-meas tran extract_node find vdd - v(xdut.xmacro.xextract.ib) at=184u > /dev/null
+meas tran extract_ib_v find v(xdut.xmacro.xextract.ib) at=184u > /dev/null
+meas tran vdd_at_v find v(vdd) at=184u > /dev/null
+let extract_node = vdd_at_v - extract_ib_v
 meas tran vref_comp_off_v find v(vref) at=184u
 let comp_off_node_mv = (inject_node + extract_node + abs(inject_node - extract_node)) / 2 * 1000
 let vref_comp_shift_mv = (vref_comp_off_v - source_vref) * 1000
