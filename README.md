@@ -55,29 +55,32 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and comes from one `signoff run signoff/bandgap.toml` on 2026-12-25, except the two R7 rows, which come from `make r7` on the same day (doc/runs/r7_tt.txt). The trim target is 1.198132 V, the typical corner's VREF at 27 C with code 100000.
+Every figure below comes from one `signoff run signoff/bandgap.toml` by `.ci/run` on a clean clone on 2026-12-25 (commit 611b1de), except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics. The trim target is 1.196598 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 2.00 (code 32) | 4.31 (code 41) | 171.5 (code 27) | met at tt and slow_cold, missed at fast_hot |
-| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 92.4 | | | met |
-| Zeros of dVREF/dT | 3 (stretch) | 3 | | | met |
-| Box coefficient with Ia and Ib off (ppm/C) | reported | 14.0 | 16.1 | 182.9 | |
-| Start-up to 0.1%, 5 pF (us) | 10 | 3.19 | 3.58 | 2.93 | met |
-| PSRR at 10 kHz (dB) | 40 | 48.7 | 48.1 | 48.6 | met |
-| Supply current (uA) | 50 at tt | 29.4 | | | met |
-| Power-down current at 125 C (uA) | 0.5 | 0.0033 | 0.0021 | 0.0080 | met |
-| Phase margin, 5 pF (deg) | 45 | 78.3 | 79.1 | 76.8 | met |
-| Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 493 | 435 | 541 | met |
-| VREF of the whole macro (V) | 1.14 to 1.26 | 1.1981 | 1.2030 | 1.1925 | met |
-| Output noise, 10 Hz to 100 kHz (uVrms) | 200 (stretch) | 367 | 319 | 432 | missed |
-| R7: box coefficient at code 011111 and 100000 (ppm/C) | | 5.28 and 2.00 | | | recorded |
+| Row | Limit | tt | slow_cold | fast_hot | Core | Status |
+|---|---|---|---|---|---|---|
+| Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 1.86 (code 32) | 2.72 (code 41) | 2.32 (code 27) | extracted | met |
+| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 26.9, codes 6 to 58 | | | extracted | met |
+| Zeros of dVREF/dT | 3 (stretch) | 8 | 2 | 4 | extracted | met at tt |
+| Box coefficient with Ia and Ib off (ppm/C) | reported | 10.1 | 12.0 | 9.8 | extracted | |
+| Start-up to 0.1%, 5 pF (us) | 10 | 2.99 | 5.20 | 5.32 | extracted | met; worst crossing 6.04 |
+| Start-up from a 1 us supply ramp, pd low (us) | 10 | | | | extracted | met, 3.70 to 4.90 over the crossings |
+| PSRR at 10 kHz (dB) | 40 | 48.7 | 48.2 | 48.6 | extracted | met; one crossing (ff, -40 C, 3.6 V) not measured, listed |
+| Supply current (uA) | 50 | 28.6 | | | extracted | met; 20.7 to 41.1 over the crossings |
+| Power-down current at 125 C (uA) | 0.5 | | | 0.0091 worst | extracted | met |
+| Phase margin, 5 pF (deg) | 45 | 58.2 | 62.6 | 47.9 | extracted | met |
+| Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 644 | 661 | 674 | extracted | met |
+| Op-amp offset, sigma of 100 samples (mV) | 0.5 | 0.482 | | | extracted | met; 0.4 design target missed |
+| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.80 | | | extracted | missed |
+| VREF of the whole macro (V) | 1.14 to 1.26 | | | 1.19 | extracted | not measured at tt and slow_cold, listed |
+| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | 200 (stretch) | 156 | 139 | 179 | extracted | met |
+| VREF of the drawn core alone (V), `signoff run signoff/bgr_core.toml` | 1.14 to 1.26 | 1.1972 | 1.2002 | 1.1899 | extracted | met, with DRC and LVS |
+
+The macro bench's VREF at fast_hot (1.19 V) is from `signoff sim signoff/bandgap.toml macro --corner fast_hot` after the fix of its comp_off check; at tt and slow_cold its transient stops at the falling edge of comp_off, which `signoff/pending` lists.
 
 ![VREF against temperature at tt](doc/vref_tt.png)
 
-The curve is written by `make plots` (tc at tt on the schematic, with its sweeps kept, plotted by `scripts/plot_vref.py`) on 2026-12-25. With Ia and Ib on, dVREF/dT crosses zero near -15 C, 27 C and 80 C.
-
-At fast_hot the start-up pull-down engages the kicker below about -28 C and pulls the loop off balance, which gives the 171 ppm/C. In 11 of the 20 mismatch samples the trim search ends at code 000000 or 111111, so the spread of VREF before trim is larger than the trim range. Both are described in doc/design_notes.rst and listed in `signoff/pending`.
+The curve is from the first cut (schematic, `make plots` before the unit arrays) and has not been redrawn for the current design.
 
 ## Use on a fresh machine
 
