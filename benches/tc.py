@@ -48,11 +48,6 @@ DEFAULT_TOP = HERE.parent / "cells" / "bgr_top.spice"
 
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-LOG_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"[Tt]imestep too small|no such command|is not a valid .* line, ignored|"
-    r"^Undefined parameter|Unable to open input file|Could not find include file|"
-    r"^Too (few|many) parameters for subcircuit")
 
 
 class MeasurementError(Exception):
