@@ -148,6 +148,32 @@ if abs(vref_comp_shift_mv) < 0.1
   let checks_failed = checks_failed + 1
 end
 
+* Excursion of VREF while comp_off is set at 155 us and cleared at 185 us, from its value
+* before each edge; VREF must be back within 0.2 mV of its value before the toggle by 199 us.
+* The core takes about 10 us to recover from either edge (at tt and slow_cold), and the removal
+* of vdd_lv from 190 us to 201 us does not reach VREF.
+echo macro: comp_off toggled while the core runs
+meas tran toggle_set_min min v(vref) from=155u to=170u > /dev/null
+meas tran toggle_set_max max v(vref) from=155u to=170u > /dev/null
+meas tran toggle_clear_min min v(vref) from=185u to=189.5u > /dev/null
+meas tran toggle_clear_max max v(vref) from=185u to=189.5u > /dev/null
+meas tran vref_after_toggle_v find v(vref) at=199u > /dev/null
+* The larger of two values a and b is (a + b + |a - b|) / 2
+let set_low = abs(toggle_set_min - source_vref)
+let set_high = abs(toggle_set_max - source_vref)
+let clear_low = abs(toggle_clear_min - vref_comp_off_v)
+let clear_high = abs(toggle_clear_max - vref_comp_off_v)
+let toggle_set_mv = (set_low + set_high + abs(set_low - set_high)) / 2 * 1000
+let toggle_clear_mv = (clear_low + clear_high + abs(clear_low - clear_high)) / 2 * 1000
+let comp_toggle_mv = (toggle_set_mv + toggle_clear_mv + abs(toggle_set_mv - toggle_clear_mv)) / 2
+let comp_toggle_return_mv = (vref_after_toggle_v - source_vref) * 1000
+echo "comp_toggle_mv = $&comp_toggle_mv"
+echo "comp_toggle_return_mv = $&comp_toggle_return_mv"
+if abs(comp_toggle_return_mv) > 0.2
+  echo "macro: FAIL vref does not return after comp_off is cleared"
+  let checks_failed = checks_failed + 1
+end
+
 echo macro: vdd_lv removed with sel_vref set
 meas tran sel_vref_before_v find v(xdut.xmacro.sel_vref) at=189u
 meas tran sel_after_lv_loss_v find v(xdut.xmacro.sel_vref) at=195u

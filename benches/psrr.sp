@@ -42,9 +42,18 @@ set num_threads=1
 save v(vref) v(vdd) v(xdut.vg) v(xdut.xmacro.xstartup.s) v(xdut.xmacro.xstartup.k)
 
 echo psrr: operating point
+* Where Newton and source stepping fail, ngspice's transient fallback ramps the sources up over
+* 5 us and runs to 20 us in 20 ns steps, as in the tc bench. Its default of 100 ns steps over
+* 10 us without a ramp found no operating point at fast_hot, -40 C and 3.6 V.
+optran 1 0 1 20n 20u 5u
 op
 let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
+* An operating point of the core at rest is not the running macro: no figure
+if vref_dc_v lt 1
+  echo "psrr: the operating point is not the running core, vref is $&vref_dc_v V"
+  quit 1
+end
 
 * Show the kicker off in the running core
 let sense_headroom_v = v(vdd) - v(xdut.xmacro.xstartup.s)

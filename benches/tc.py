@@ -25,13 +25,18 @@ OFF_STEP = 10.0
 # Every point of a curve is its own operating point from a reset circuit. DC temperature sweeps
 # of the macro ran into false solutions (up to 5 mV, and in some mismatch samples volts, off
 # VREF) that single operating points did not share.
-# Newton starts near the running core, as in the macro benches. A failed point is retried
-# without the guess and with gmin stepping, and then from a power-up transient at that
-# temperature, read once VREF has settled, because a few points at -40 C to -15 C found no
-# operating point at all while the transient always settled.
+# Newton starts near the running core, as in the macro benches. Where Newton and source stepping
+# fail, ngspice's own transient fallback (optran) ramps the sources up over 5 us and runs to 20 us
+# in 20 ns steps. With its default of 100 ns steps over 10 us and no ramp it failed at slow_cold
+# after minutes a point (the tc curves at slow_cold took 28 minutes of the CI run of commit
+# 96b9555); with the ramp, a trial at slow_cold solved those points in about 8 s each. A point
+# still without a value is retried from a power-up transient at that temperature, read once VREF
+# has settled. Gmin stepping is left out: in that run it found 30 of the 50 points it was tried
+# on, and its attempt at slow_cold took 5 minutes for 4 points and found none.
 NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 "
            "v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}")
-POINT_ATTEMPTS = (("op", True, ""), ("op", False, "gminsteps=10"),
+OPTRAN = "optran 1 0 1 20n 20u 5u"
+POINT_ATTEMPTS = (("op", True, ""),
                   ("tran", False, "method=gear reltol=1e-6 vntol=1e-9 abstol=1e-13"))
 SETTLED_V = 10e-6
 RUNNING_V = 0.5
@@ -212,7 +217,8 @@ class Bench:
         # Reset before each point, because an operating point started from the last one failed
         # where a fresh one converged
         for temperature in temperatures:
-            lines += ["reset", f"option temp={temperature:g}", f'echo "point {temperature:g}"']
+            lines += ["reset", OPTRAN if mode == "op" else "", f"option temp={temperature:g}",
+                      f'echo "point {temperature:g}"']
             # A solution with VREF below RUNNING_V is the core's off state, which the macro
             # does not reach from power-up, so it is not taken and the point is retried
             if mode == "op":

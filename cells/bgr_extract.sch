@@ -83,12 +83,12 @@ C {lab_pin.sym} 2780 0 0 0 {name=l61 sig_type=std_logic lab=comp_off_b}
 C {lab_pin.sym} 2820 30 0 1 {name=l62 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 2820 0 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {W/L 1/1: passes Ib out of q2, over 2 V of gate drive} 2850 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 200 0 0 {name=Pdump l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 200 0 0 {name=Pdump l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 200 0 0 {name=l65 sig_type=std_logic lab=comp_off_b}
 C {lab_pin.sym} 2820 230 0 1 {name=l66 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2820 200 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {W/L 0.5/10: feeds Ib (under 0.1 uA) from vdd with comp_off high, weak so that it and Non, which share a gate, pass about 1 uA into q2 while comp_off_b switches} 2850 180 0 0 0.2 0.2 {}
+T {W/L 0.5/2: feeds Ib (under 0.1 uA) from vdd with comp_off high; weak so that it and Non, which share a gate, pass a few uA into q2 while comp_off_b switches, and short so that its channel charge, released onto ib as it turns off, stays small (at L 10 um it lifted ib to 4.6 V and stopped the macro transient)} 2850 180 0 0 0.2 0.2 {}
 
 C {capa.sym} 0 440 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 0 410 0 1 {name=l27 sig_type=std_logic lab=q2}
