@@ -40,13 +40,14 @@ set num_threads=1
 save v(vref) v(xdut.xmacro.x) v(xdut.xmacro.y)
 
 echo offset: transient from the supply ramp to a settled core
-tran 20n 40u 0 50n uic
+tran 20n 25u 0 50n uic
 
-* Average over the last 10 us, long after the core has settled
-meas tran vref_v avg v(vref) from=30u to=40u
-meas tran vref_spread_v pp v(vref) from=30u to=40u > /dev/null
+* Average over the last 5 us, long after the core has settled
+* At tt VREF is within 1 uV of its value at 40 us from 15 us on, x - y within 5 nV.
+meas tran vref_v avg v(vref) from=20u to=25u
+meas tran vref_spread_v pp v(vref) from=20u to=25u > /dev/null
 let offset_mv_trace = (v(xdut.xmacro.x) - v(xdut.xmacro.y)) * 1000
-meas tran offset_mv avg offset_mv_trace from=30u to=40u
+meas tran offset_mv avg offset_mv_trace from=20u to=25u
 
 * A core that did not start or has not settled gives no figure
 if vref_v lt 1
@@ -54,7 +55,7 @@ if vref_v lt 1
   quit 1
 end
 if vref_spread_v gt 1e-5
-  echo "offset: vref moved by $&vref_spread_v V over the last 10 us"
+  echo "offset: vref moved by $&vref_spread_v V over the last 5 us"
   quit 1
 end
 .endc

@@ -62,6 +62,10 @@ echo "sense_headroom_v = $&sense_headroom_v"
 echo "kick_v = $&kick_v"
 
 echo psrr: ac sweep on vdd
+* Reset first, because an analysis that follows a ramped transient fallback in the same circuit
+* runs with the sources at zero: the AC then linearises an unpowered macro (154 dB at 1 Hz).
+* The sweep finds its own operating point from the reset circuit, by the same steps as above.
+reset
 ac dec 20 1 10meg
 
 * Read the rejection and vg tracking
@@ -70,6 +74,12 @@ let tracking_db = db(v(xdut.vg) / v(vdd))
 meas ac psrr_dc_db find rejection_db at=1
 meas ac psrr_10k_db find rejection_db at=10k
 meas ac vg_track_db find tracking_db at=10k
+
+* An unpowered macro passes vdd to vref through capacitance alone, rejection falling 20 dB/decade
+if psrr_dc_db gt 120
+  echo "psrr: $&psrr_dc_db dB at 1 Hz, the sweep did not linearise the running core"
+  quit 1
+end
 .endc
 
 .end

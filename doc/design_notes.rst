@@ -120,11 +120,11 @@ The 648 um2 pair and the longer folding sinks and loads cut the phase margin at 
 
 False solutions in DC temperature sweeps
 ----------------------------------------
-The DC temperature sweep of the whole macro took false solutions. With Ia and Ib off, VREF alternated by 4 mV to 40 mV between neighbouring points, and with a .nodeset in the deck the compensated curve did the same. Tighter tolerances, other pivoting, more iterations and finer steps (down to 0.25 K) did not help, and ngspice accepted the points without a warning. Under mismatch the compensated sweep gave VREF from -0.69 V to 1.21 V in one sample, which the tc bench caught by comparing the sweep with single operating points at -40 C and 125 C. Single operating points from a reset circuit agreed with each other, so tc now solves every point of a curve on its own (5 K steps and 27 C), retries a failed point without the guess and with gmin stepping, and then reads VREF from a power-up transient at that temperature once it has settled to 10 uV.
+The DC temperature sweep of the whole macro took false solutions. With Ia and Ib off, VREF alternated by 4 mV to 40 mV between neighbouring points, and with a .nodeset in the deck the compensated curve did the same. Tighter tolerances, other pivoting, more iterations and finer steps (down to 0.25 K) did not help, and ngspice accepted the points without a warning. Under mismatch the compensated sweep gave VREF from -0.69 V to 1.21 V in one sample, which the tc bench caught by comparing the sweep with single operating points at -40 C and 125 C. Single operating points from a reset circuit agreed with each other, so tc now solves every point of a curve on its own (5 K steps and 27 C) and reads VREF from a power-up transient at that temperature, once it has settled to 10 uV, where a point finds no operating point.
 
 Compensation off by steering
 ----------------------------
-With comp_off, the cells shorted the injector's knee node and the extractor's gate node to vss. This left high-impedance nodes (the Ia mirror's diode node, Qb's collector) near a threshold, and Pm leaked up to 100 nA into x. Both cells now keep running with comp_off set: Ia goes to vss through Ndump instead of into x through Non, and Ib comes from vdd through Pdump instead of from q2 through Non. The extractor's replica current and its return mirror run in both states, so comp_off removes only Ia and Ib. Pdump is weak (0.5/10 um), because it shares its gate with Non and both conduct during an edge of comp_off_b.
+With comp_off, the cells shorted the injector's knee node and the extractor's gate node to vss. This left high-impedance nodes (the Ia mirror's diode node, Qb's collector) near a threshold, and Pm leaked up to 100 nA into x. Both cells now keep running with comp_off set: Ia goes to vss through Ndump instead of into x through Non, and Ib comes from vdd through Pdump instead of from q2 through Non. The extractor's replica current and its return mirror run in both states, so comp_off removes only Ia and Ib. Pdump is weak, because it shares its gate with Non and both conduct during an edge of comp_off_b (see "Charge from Pdump at the comp_off edge").
 
 Knees after the change to unit arrays
 -------------------------------------
@@ -149,3 +149,19 @@ With the pair at W/L 16, the extracted core first gave 44.8 deg at fast_hot. Rem
 Layout rule errors from the kit's generator
 -------------------------------------------
 The generator's gate pads on the 0.5 um devices (MD1 to MD10, MRL) are under the Metal2 minimum area (M2.d), so the script lengthens them. A Metal1 strip joining the guard rings came within 0.185 um of the gate pads (M1.e), so the strip now sits 0.3 um below the rings and touches them only at their corners.
+
+Charge from Pdump at the comp_off edge
+--------------------------------------
+With Pdump at 0.5/10 um, the macro bench's transient stopped with "timestep too small" at 185 us, the falling edge of comp_off, at tt and slow_cold. As Pdump turned off, the charge of its 5 um2 channel was released onto ib, which rose to 4.6 V, above vdd, and the step could not follow it. Pdump is now 0.5/2 um. It is still weak against Non, and the macro bench runs through at tt, slow_cold and fast_hot (``signoff sim signoff/bandgap.toml macro``, every check passed).
+
+VREF while comp_off is toggled
+------------------------------
+The macro bench sets comp_off at 155 us and clears it at 185 us while the core runs. VREF moves by at most 16.3 mV at tt, 35.0 mV at slow_cold and 7.3 mV at fast_hot after an edge, and it is back within 5 uV of its value before the toggle about 10 us after the clearing edge (``signoff sim signoff/bandgap.toml macro`` at the three corners, figures comp_toggle_mv and comp_toggle_return_mv). The dip comes from the step of Ia and Ib into the loop, so comp_off is a test control, and VREF must not be used for about 10 us after it changes.
+
+Operating points that took minutes
+----------------------------------
+The tc curves at slow_cold took 28 minutes of the CI run on the extracted core, most of the run's length. Where Newton and source stepping failed, ngspice's transient fallback with its default of 100 ns steps over 10 us and no ramp ran for minutes a point and then failed, and gmin stepping, tried next, found 30 of the 50 points it was given. Every operating point of tc and psrr now sets that fallback to ramp the sources over 5 us and run to 20 us in 20 ns steps (optran), and gmin stepping is no longer tried. tc at slow_cold then took 4.5 minutes with the same figures (2.72 ppm/C at code 41), and psrr at ff, -40 C, 3.6 V, which had found no operating point, gave 70.3 dB. Newton alone never converged on the macro, even from the exact solution as a nodeset or with 1000 iterations, so every operating point goes through source stepping (about 2.5 s). The cause was not found.
+
+Sources at zero after the ramped fallback
+-----------------------------------------
+With the ramped transient fallback, psrr at ff, -40 C, 3.6 V gave 70.3 dB at 10 kHz and 154 dB at 1 Hz, a rejection that fell by 20 dB a decade. The bench's operating point was the running core (VREF 1.194 V), but in ngspice every analysis that follows a ramped fallback in the same circuit runs with its sources at zero. A second operating point at 3.59 V returned 0 V on every node without a note, and the AC sweep linearised the unpowered macro, which passes vdd to vref through capacitance alone. psrr now resets the circuit before the AC sweep, which then finds its own operating point by the same steps (50.7 dB at 10 kHz, 72.1 dB at 1 Hz), and it gives no figure above 120 dB at 1 Hz. tc resets before every point, so each point is the first analysis after a reset.
