@@ -1,4 +1,5 @@
 // Bandgap serial test register
+`timescale 1ns / 1ps
 
 module bgr_testreg #(
     parameter logic [7:0] KEY = 8'hA5
@@ -74,10 +75,10 @@ module bgr_testreg #(
         end
     end
 
-    // Gates are open while tload is high, and until the applied select equals the pending one,
-    // so the old select never closes again after the falling edge
+    // Gates are open in reset, while tload is high, and until the applied select equals the
+    // pending one, so the old select never closes again after the falling edge
     logic gates_on;
-    assign gates_on = !tload && (select == pending_select);
+    assign gates_on = rst_n && !tload && (select == pending_select);
 
     assign sel_vbe = gates_on && (select == 2'd1);
     assign sel_ptat = gates_on && (select == 2'd2);
