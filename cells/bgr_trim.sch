@@ -91,43 +91,43 @@ C {lab_pin.sym} 360 970 0 1 {name=l41 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 360 1030 0 1 {name=l42 sig_type=std_logic lab=r2b}
 T {1 unit: 4 elements in parallel} 420 990 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M5 l=0.45u w=66u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M5 l=0.45u w=440u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l43 sig_type=std_logic lab=r2a}
 C {lab_pin.sym} 1580 200 0 0 {name=l44 sig_type=std_logic lab=trim5}
 C {lab_pin.sym} 1620 230 0 1 {name=l45 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 1620 200 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {W/L 66/0.45: 49 ohm at ss, 3.0 V, 125 C} 1660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 340 0 0 {name=M4 l=0.45u w=66u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 440/0.45: 7 ohm at ss, 3.0 V, 125 C, so six closed stay under 0.06% of R2} 1660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 340 0 0 {name=M4 l=0.45u w=440u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 310 0 1 {name=l47 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 1580 340 0 0 {name=l48 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 1620 370 0 1 {name=l49 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1620 340 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {W/L 66/0.45: same as M5} 1660 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=M3 l=0.45u w=66u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 440/0.45: same as M5} 1660 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=M3 l=0.45u w=440u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 1 {name=l51 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1580 480 0 0 {name=l52 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 1620 510 0 1 {name=l53 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 1620 480 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {W/L 66/0.45: same as M5} 1660 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 620 0 0 {name=M2 l=0.45u w=66u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 440/0.45: same as M5} 1660 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 620 0 0 {name=M2 l=0.45u w=440u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 590 0 1 {name=l55 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 1580 620 0 0 {name=l56 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1620 650 0 1 {name=l57 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 1620 620 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {W/L 66/0.45: same as M5} 1660 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 760 0 0 {name=M1 l=0.45u w=66u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 440/0.45: same as M5} 1660 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 760 0 0 {name=M1 l=0.45u w=440u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 730 0 1 {name=l59 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 1580 760 0 0 {name=l60 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 1620 790 0 1 {name=l61 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 1620 760 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {W/L 66/0.45: same as M5} 1660 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=M0 l=0.45u w=66u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 440/0.45: same as M5} 1660 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=M0 l=0.45u w=440u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l63 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 1580 900 0 0 {name=l64 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1620 930 0 1 {name=l65 sig_type=std_logic lab=r2b}
 C {lab_pin.sym} 1620 900 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {W/L 66/0.45: same as M5} 1660 880 0 0 0.2 0.2 {}
-T {Equal switches keep the worst closed sum lowest for a fixed gate width (six of them, 396 um).} 1400 1000 0 0 0.2 0.2 {}
+T {W/L 440/0.45: same as M5} 1660 880 0 0 0.2 0.2 {}
+T {Equal switches keep the worst closed sum lowest for a fixed gate width (six of them, 2640 um).} 1400 1000 0 0 0.2 0.2 {}
 
 C {capa.sym} 2200 200 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 2200 170 0 1 {name=l67 sig_type=std_logic lab=r2a}

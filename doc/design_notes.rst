@@ -61,9 +61,9 @@ Trim range under mismatch (first cut)
 -------------------------------------
 In 11 of the 20 mismatch samples of tc_mismatch the trim search ends at code 000000 or 111111, with VREF at 27 C up to 35 mV from the target (1.233 V at code 111111). The spread before trim is therefore much larger than the 3.7 mV sigma of the offset budget. The largest contributors are not identified yet. The small subthreshold mirrors of the curvature cells (1/8 um, 0.5/50 um and 2/4 um devices at 10 nA to 150 nA) are the first suspects.
 
-Trim ladder switches (open)
----------------------------
-The closed switches of the ladder add up to 268 Ohm at ss, 3.0 V and 125 C, 0.31% of R2, against a budget of 0.06%. The hv NMOS has an on-resistance of about 3.2 kOhm um there, so the budget needs about 385 um a switch. The first cut uses 66 um a switch.
+Trim ladder switches
+--------------------
+The closed switches of the first cut's ladder (66 um each) added up to 268 Ohm at ss, 3.0 V and 125 C, 0.31% of R2, against a budget of 0.06%. The hv NMOS has an on-resistance of about 3.2 kOhm um there, with its source near 0.8 V. Each switch is now 440/0.45 um in 80 fingers, and the six closed switches of code 111111 add 43 Ohm (0.049% of R2) at ss, 3.0 V, 125 C, and 0.059% at the worst crossing, ss with bcs passives at 125 C (benches/unit/trim.sp through scripts/spice_run). Their leakage at 125 C is 0.075 nA, and the phase margin at fast_hot stayed at 47.9 deg.
 
 Start-up pull-down strength
 ---------------------------

@@ -48,8 +48,8 @@ First review of the plan
    * - R7
      - Ladder switch resistance budgeted at its best corner.
      - moderate
-     - Budget of 0.06% of R2 at ss, 3.0 V, 125 C.
-     - ``make r7`` at tt: 5.28 ppm/C at code 011111 and 2.00 ppm/C at 100000 (doc/runs/r7_tt.txt). The budget itself is missed (268 Ohm against 48 Ohm) and listed.
+     - Budget of 0.06% of R2 at ss, 3.0 V, 125 C. The switches grew from 66 um to 440 um, and six closed switches add 43 Ohm (0.049%) there, 0.059% at the worst crossing (ss with bcs passives).
+     - ``make r7`` at tt on the extracted core: 1.03 ppm/C at code 011111 and 2.42 ppm/C at 100000 (doc/runs/r7_tt.txt), against 5.28 and 2.00 ppm/C with the 66 um switches. benches/unit/trim.sp through scripts/spice_run at slow_cold and the crossings for the budget.
    * - R8
      - Offset budget left no room for the load.
      - moderate
