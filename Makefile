@@ -73,7 +73,7 @@ units: netlist
 r7: netlist
 	signoff sim $(CONFIG) tc --corner tt --samples 0 > /dev/null
 	@mkdir -p doc/runs
-	@{ echo "# written by make r7: tc at tt on the schematic, code forced to 31 and to 32"; \
+	@{ echo "# written by make r7: tc at tt (bgr_core extracted, other leaves schematic), code forced to 31 and to 32"; \
 	for code in 31 32; do \
 		SIGNOFF_DIR=$(CURDIR)/build/r7/code$$code $(TC_AT_TT) --code $$code || exit 1; \
 	done; } | tee doc/runs/r7_tt.txt
