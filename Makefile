@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist layout extract test tt signoff units r7 plots clean
+.PHONY: all netlist layout extract test tt signoff units r7 plots f3 clean
 
 all: netlist
 
@@ -95,6 +95,11 @@ offset300: netlist layout extract
 	@mkdir -p doc/runs
 	@{ echo "# written by make offset300: signoff sim offset at tt over 300 fixed-seed samples, extracted core"; \
 	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 8 | grep -E '^(offset|row)'; } | tee doc/runs/offset_300.txt
+
+# trimmed box coefficient at tt with one block's mismatch at a time, results in doc/runs
+F3_SAMPLES := 10
+f3: netlist extract
+	python3 scripts/f3_attribution.py $(F3_SAMPLES) doc/runs/f3_attribution.txt
 
 clean:
 	rm -rf build
