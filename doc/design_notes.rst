@@ -165,3 +165,7 @@ The tc curves at slow_cold took 28 minutes of the CI run on the extracted core, 
 Sources at zero after the ramped fallback
 -----------------------------------------
 With the ramped transient fallback, psrr at ff, -40 C, 3.6 V gave 70.3 dB at 10 kHz and 154 dB at 1 Hz, a rejection that fell by 20 dB a decade. The bench's operating point was the running core (VREF 1.194 V), but in ngspice every analysis that follows a ramped fallback in the same circuit runs with its sources at zero. A second operating point at 3.59 V returned 0 V on every node without a note, and the AC sweep linearised the unpowered macro, which passes vdd to vref through capacitance alone. psrr now resets the circuit before the AC sweep, which then finds its own operating point by the same steps (50.7 dB at 10 kHz, 72.1 dB at 1 Hz), and it gives no figure above 120 dB at 1 Hz. tc resets before every point, so each point is the first analysis after a reset.
+
+Trimmed box coefficient under mismatch
+--------------------------------------
+The trim removes the errors of the npn units and rppd, which are PTAT, but not the constant errors of the core's MOS (op-amp offset, mirror legs), which it turns into a tilt. The box of a mismatch sample therefore follows the part of its code shift that the MOS cause, and the curvature cells add about 2 ppm/C at most (``make f3``, doc/runs/f3_attribution.txt). The small weak-inversion mirrors of the curvature cells, first suspected for F3, add nothing measurable.

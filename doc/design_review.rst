@@ -146,8 +146,8 @@ The first cut was read as netlists and waveforms and rerun from a clean clone. F
    * - F3
      - Samples 5 and 11 of tc_mismatch reached 72 and 64 ppm/C with small offsets and mid-range codes.
      - moderate
-     - Not found yet. The attribution by block (mm_ok=0 on the others) was not run.
-     - tc_mismatch in CI. The attribution is listed in ``signoff/pending``.
+     - The spread comes from bgr_core's MOS (op-amp offset and mirror legs), whose constant errors the 27 C trim turns into a tilt. With one block's mismatch on at a time, the sigma of the trimmed box over 10 samples is 9.35 ppm/C for bgr_core, 0.56 for bgr_inject and 0.67 for bgr_extract, and within bgr_core 11.57 for the MOS against 0.68 for the npn units and rppd. No device was resized for it, because the worst (39.9 ppm/C with the core's MOS alone) is inside the 60 ppm/C design target. The core's MOS were not split further into op-amp and mirror legs.
+     - ``make f3`` at tt, samples 1 to 10 (doc/runs/f3_attribution.txt), and tc_mismatch in CI.
    * - F4
      - The loop bench printed a margin after only echoing that the feedback was positive.
      - moderate

@@ -115,6 +115,6 @@ Two planted faults check that sign-off catches a designer's slip: `tests/faults/
 
 The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. Of the cells only bgr_core is drawn, so that DRC has run on bgr_core alone (`signoff run signoff/bgr_core.toml`).
 
-`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), and `make offset300` records the 300-sample offset run (not run yet).
+`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), `make f3` records the sigma of the trimmed box coefficient with one block's mismatch at a time (doc/runs/f3_attribution.txt), and `make offset300` records the 300-sample offset run (not run yet).
 
 Python packages come from PyPI (`requirements.txt`), and `.ci/run` installs them.
