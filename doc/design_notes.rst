@@ -61,9 +61,9 @@ Trim range under mismatch (first cut)
 -------------------------------------
 In 11 of the 20 mismatch samples of tc_mismatch the trim search ends at code 000000 or 111111, with VREF at 27 C up to 35 mV from the target (1.233 V at code 111111). The spread before trim is therefore much larger than the 3.7 mV sigma of the offset budget. The largest contributors are not identified yet. The small subthreshold mirrors of the curvature cells (1/8 um, 0.5/50 um and 2/4 um devices at 10 nA to 150 nA) are the first suspects.
 
-Trim ladder switches (open)
----------------------------
-The closed switches of the ladder add up to 268 Ohm at ss, 3.0 V and 125 C, 0.31% of R2, against a budget of 0.06%. The hv NMOS has an on-resistance of about 3.2 kOhm um there, so the budget needs about 385 um a switch. The first cut uses 66 um a switch.
+Trim ladder switches
+--------------------
+The closed switches of the first cut's ladder (66 um each) added up to 268 Ohm at ss, 3.0 V and 125 C, 0.31% of R2, against a budget of 0.06%. The hv NMOS has an on-resistance of about 3.2 kOhm um there, with its source near 0.8 V. Each switch is now 440/0.45 um in 80 fingers, and the six closed switches of code 111111 add 43 Ohm (0.049% of R2) at ss, 3.0 V, 125 C, and 0.059% at the worst crossing, ss with bcs passives at 125 C (benches/unit/trim.sp through scripts/spice_run). Their leakage at 125 C is 0.075 nA, and the phase margin at fast_hot stayed at 47.9 deg.
 
 Start-up pull-down strength
 ---------------------------
@@ -165,3 +165,7 @@ The tc curves at slow_cold took 28 minutes of the CI run on the extracted core, 
 Sources at zero after the ramped fallback
 -----------------------------------------
 With the ramped transient fallback, psrr at ff, -40 C, 3.6 V gave 70.3 dB at 10 kHz and 154 dB at 1 Hz, a rejection that fell by 20 dB a decade. The bench's operating point was the running core (VREF 1.194 V), but in ngspice every analysis that follows a ramped fallback in the same circuit runs with its sources at zero. A second operating point at 3.59 V returned 0 V on every node without a note, and the AC sweep linearised the unpowered macro, which passes vdd to vref through capacitance alone. psrr now resets the circuit before the AC sweep, which then finds its own operating point by the same steps (50.7 dB at 10 kHz, 72.1 dB at 1 Hz), and it gives no figure above 120 dB at 1 Hz. tc resets before every point, so each point is the first analysis after a reset.
+
+Trimmed box coefficient under mismatch
+--------------------------------------
+The trim removes the errors of the npn units and rppd, which are PTAT, but not the constant errors of the core's MOS (op-amp offset, mirror legs), which it turns into a tilt. The box of a mismatch sample therefore follows the part of its code shift that the MOS cause, and the curvature cells add about 2 ppm/C at most (``make f3``, doc/runs/f3_attribution.txt). The small weak-inversion mirrors of the curvature cells, first suspected for F3, add nothing measurable.

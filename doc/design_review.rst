@@ -48,8 +48,8 @@ First review of the plan
    * - R7
      - Ladder switch resistance budgeted at its best corner.
      - moderate
-     - Budget of 0.06% of R2 at ss, 3.0 V, 125 C.
-     - ``make r7`` at tt: 5.28 ppm/C at code 011111 and 2.00 ppm/C at 100000 (doc/runs/r7_tt.txt). The budget itself is missed (268 Ohm against 48 Ohm) and listed.
+     - Budget of 0.06% of R2 at ss, 3.0 V, 125 C. The switches grew from 66 um to 440 um, and six closed switches add 43 Ohm (0.049%) there, 0.059% at the worst crossing (ss with bcs passives).
+     - ``make r7`` at tt on the extracted core: 1.03 ppm/C at code 011111 and 2.42 ppm/C at 100000 (doc/runs/r7_tt.txt), against 5.28 and 2.00 ppm/C with the 66 um switches. benches/unit/trim.sp through scripts/spice_run at slow_cold and the crossings for the budget.
    * - R8
      - Offset budget left no room for the load.
      - moderate
@@ -146,8 +146,8 @@ The first cut was read as netlists and waveforms and rerun from a clean clone. F
    * - F3
      - Samples 5 and 11 of tc_mismatch reached 72 and 64 ppm/C with small offsets and mid-range codes.
      - moderate
-     - Not found yet. The attribution by block (mm_ok=0 on the others) was not run.
-     - tc_mismatch in CI. The attribution is listed in ``signoff/pending``.
+     - The spread comes from bgr_core's MOS (op-amp offset and mirror legs), whose constant errors the 27 C trim turns into a tilt. With one block's mismatch on at a time, the sigma of the trimmed box over 10 samples is 9.35 ppm/C for bgr_core, 0.56 for bgr_inject and 0.67 for bgr_extract, and within bgr_core 11.57 for the MOS against 0.68 for the npn units and rppd. No device was resized for it, because the worst (39.9 ppm/C with the core's MOS alone) is inside the 60 ppm/C design target. The core's MOS were not split further into op-amp and mirror legs.
+     - ``make f3`` at tt, samples 1 to 10 (doc/runs/f3_attribution.txt), and tc_mismatch in CI.
    * - F4
      - The loop bench printed a margin after only echoing that the feedback was positive.
      - moderate
