@@ -63,8 +63,8 @@ First review of the plan
    * - R10
      - Break-before-make waited for a tclk edge.
      - moderate
-     - The falling tload applies the word.
-     - Not covered yet: the test register and its bench are not built.
+     - The rising tload takes the word and opens every gate, and the falling tload applies it, with no tclk after tload. A select closes only once the applied select equals the taken one, so the old select cannot close again after the falling edge.
+     - The logic bench (benches/logic/bgr_testreg_tb.sv in Icarus) loads each select with tclk stopped after tload, flags two selects on at once or any select on while tload is high, and counts each select's rising edges.
    * - R11
      - out_b held low in power-down would close every PMOS half.
      - minor

@@ -2,7 +2,7 @@
 
 dabchick-ref is a 1.2 V bandgap reference hard macro for IHP SG13G2 on a 3.0 V to 3.6 V supply, built from sg13_hv MOS, npn13G2 and rppd. Its core sums a scaled VBE and a PTAT voltage, and two small currents bend VREF(T) so that dVREF/dT crosses zero three times between -40 C and 125 C (multiple-point curvature compensation, after the article "Bandgap Reference Design by Means of Multiple Point Curvature Compensation", section 4). One 27 C trim of R2 sets VREF. The macro has a start-up kicker, a power-down pin, a six-bit trim ladder and an analog test multiplexer behind 1.2 V to 3.3 V level shifters.
 
-Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register, its flow, the Python model and two of the four planted faults are still to come. `signoff/pending` lists every open item.
+Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register (`rtl/bgr_testreg.sv`) has its Icarus testbench and goes through the kit's stock OpenROAD flow, but it is not yet joined to bgr_top, whose select inputs are still 1.2 V pins. The Python model and one of the four planted faults are still to come. `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -51,7 +51,7 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 | trim5 to trim0 | 3.3 V CMOS, static | R2 trim code, a set bit shortens R2, 100000 is mid range |
 | vref | analog out | about 1.198 V, 5 pF load, no DC load |
 | atest | analog | test pin, 20 pF, open after reset, in power-down and with vdd_lv absent |
-| lv_sel_vbe, lv_sel_ptat, lv_sel_vref, lv_comp_off | 1.2 V CMOS | level-shifter inputs, driven by the test register once it exists |
+| lv_sel_vbe, lv_sel_ptat, lv_sel_vref, lv_comp_off | 1.2 V CMOS | level-shifter inputs, to be driven by the test register once it is joined to bgr_top |
 
 ## Results
 
@@ -110,8 +110,10 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 | macro | benches/macro.sp, test selects through the level shifters, vdd_lv removed with a select set | vref_v, printed only if every test-mux check passes |
 | noise | benches/noise.sp | vn_uvrms |
 | core | benches/core.sp in signoff/bgr_core.toml: the drawn core with its start-up cell and the ladder at code 100000 | vref_v |
+| logic | benches/logic.py: Icarus runs the self-checking testbench benches/logic/bgr_testreg_tb.sv of the test register | failures, x_after_reset |
+| flow | benches/flow.py: the stock OpenROAD flow of the kit on bgr_testreg (flow/config.mk, flow/bgr_testreg.sdc), then OpenSTA at the slow and fast library corners with a 5% derate | worst_slack_ns, drc_violations |
 
-Two planted faults check that sign-off catches a designer's slip: `tests/faults/q3_corner_column.patch` puts the right-hand Q3 units of the layout into the dummy ring (caught by LVS), and `tests/faults/startup_sink_unit.patch` draws the start-up sink as a whole mirror unit (caught by the supply current row).
+Planted faults check that sign-off catches a designer's slip: `tests/faults/q3_corner_column.patch` puts the right-hand Q3 units of the layout into the dummy ring (caught by LVS), `tests/faults/startup_sink_unit.patch` draws the start-up sink as a whole mirror unit (caught by the supply current row), and `tests/faults/testreg_long_word.patch` lets the test register load a word with extra bits in front (caught by the logic bench).
 
 The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. Of the cells only bgr_core is drawn, so that DRC has run on bgr_core alone (`signoff run signoff/bgr_core.toml`).
 
