@@ -2,7 +2,7 @@
 
 CELLS := bgr_core bgr_startup bgr_inject bgr_extract bgr_trim bgr_lvok bgr_ls bgr_testmux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/bgr_testreg.spice
 CONFIG := signoff/bandgap.toml
 TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 # tc outside signoff, on the header and netlist of the last tt run
@@ -21,6 +21,16 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# test register: its RTL compiled for Icarus, run inside ngspice by d_cosim
+build/netlist/bgr_testreg.spice: rtl/bgr_testreg.sv cells/bgr_testreg_cosim.spice
+	@mkdir -p build/netlist build/testreg
+	iverilog -g2012 -o build/testreg/bgr_testreg.vvp rtl/bgr_testreg.sv
+	sed 's#@VVP@#$(CURDIR)/build/testreg/bgr_testreg.vvp#' cells/bgr_testreg_cosim.spice > $@
+
+# macro bench's test words
+benches/macro_words.sp: scripts/serial_words.py
+	python3 scripts/serial_words.py $@
 
 # bgr_core drawn by Magic, then EXTBlock over its rppd units, which Magic does not write
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)

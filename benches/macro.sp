@@ -19,25 +19,15 @@ Rtrim2 0 trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
-* test register outputs
-* Each select is released 2 us before the next one is set. lv_sel_vref falls with vdd_lv,
-* as the register's outputs do when its rail goes, and lv_sel_ptat is set once the rail is back.
-Vsel_vbe sel_vbe_drive 0 pwl(0 0 30u 0 30.01u {vdd_lv} 70u {vdd_lv} 70.01u 0)
-Vsel_ptat sel_ptat_drive 0 pwl(0 0 72u 0 72.01u {vdd_lv} 112u {vdd_lv} 112.01u 0
-+ 205u 0 205.01u {vdd_lv})
-Vsel_vref sel_vref_drive 0 pwl(0 0 114u 0 114.01u {vdd_lv} 190u {vdd_lv} 191u 0)
-Vcomp_off comp_off_drive 0 pwl(0 0 155u 0 155.01u {vdd_lv} 185u {vdd_lv} 185.01u 0)
-Rsel_vbe sel_vbe_drive lv_sel_vbe 1k
-Rsel_ptat sel_ptat_drive lv_sel_ptat 1k
-Rsel_vref sel_vref_drive lv_sel_vref 1k
-Rcomp_off comp_off_drive lv_comp_off 1k
+* test words, loaded serially into the register
+.include benches/macro_words.sp
 
 * loads
 Cvref vref 0 5p
 Catest atest 0 20p
 
 Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
-+ lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_top
++ tclk tdi tload rst_n bgr_top
 
 * Charge the test pin from the tester during power-down
 * 12 uA for 1 us lifts an open 20 pF pin by 0.6 V. A closed gate would share the charge

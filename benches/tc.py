@@ -306,7 +306,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Box coefficient of VREF after a single 27 C trim, for one corner or sample.")
     parser.add_argument("--code", type=int, help="force this trim code instead of searching")
     parser.add_argument("--keep", action="store_true", help="leave the decks and data files in SIGNOFF_DIR")
-    parser.add_argument("--top", type=Path, default=DEFAULT_TOP, help="SPICE file that defines bgr_top")
+    parser.add_argument("--top", type=Path, default=DEFAULT_TOP, help="SPICE file that defines bgr_analog")
     args = parser.parse_args(argv)
 
     missing = [name for name in REQUIRED if not os.environ.get(name)]

@@ -2,7 +2,7 @@
 
 * macro with the op-amp output apart from the mirror gate line
 * The loop testbench breaks the core loop between vgo and vg with a Tian probe,
-* so the leaves are joined here and bgr_top ties the two nets together.
+* so the leaves are joined here and bgr_analog and bgr_top tie the two nets together.
 .subckt bgr_macro vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off vg vgo
 
@@ -23,9 +23,18 @@ Xtestmux vdd vss vg vcp vref vbe atest sel_vbe sel_vbe_b sel_ptat sel_ptat_b sel
 + sel_vref_b bgr_testmux
 .ends bgr_macro
 
-* macro pins
-.subckt bgr_top vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
+* analog macro with the level shifters' 1.2 V inputs as pins
+* The analog benches drive these inputs low through 1 kOhm, as the register does in reset.
+.subckt bgr_analog vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off
+Xmacro vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
++ lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off vg vg bgr_macro
+.ends bgr_analog
+
+* macro pins, with the serial test register on the 1.2 V rail
+.subckt bgr_top vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
++ tclk tdi tload rst_n
+Xreg vdd_lv vss rst_n tclk tdi tload lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_testreg
 Xmacro vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off vg vg bgr_macro
 .ends bgr_top

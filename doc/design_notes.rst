@@ -169,3 +169,11 @@ With the ramped transient fallback, psrr at ff, -40 C, 3.6 V gave 70.3 dB at 10 
 Trimmed box coefficient under mismatch
 --------------------------------------
 The trim removes the errors of the npn units and rppd, which are PTAT, but not the constant errors of the core's MOS (op-amp offset, mirror legs), which it turns into a tilt. The box of a mismatch sample therefore follows the part of its code shift that the MOS cause, and the curvature cells add about 2 ppm/C at most (``make f3``, doc/runs/f3_attribution.txt). The small weak-inversion mirrors of the curvature cells, first suspected for F3, add nothing measurable.
+
+Test register at transistor level
+---------------------------------
+The register was first synthesised by Yosys onto the kit's standard cells (66 cells, 22 flip-flops) and simulated at transistor level inside the macro bench. The transient stopped with "timestep too small" at tclk or tdi during the first or second word, at tt, also with the register alone on its rail, with Gear or trapezoidal integration, default tolerances, no rshunt, a 1 Ohm or 1 kOhm source and 2 pF on each input. A single flip-flop and 15 flip-flops on one clock ran through, so the cause was not found. The register alone also took 4 minutes for 70 us of the bench. The macro bench now runs the RTL in Icarus inside ngspice (d_cosim), the fallback that the plan allows, and bgr_top joins it to the level shifters.
+
+Test register clocked twice through the bridge
+----------------------------------------------
+With an input bridge that has an unknown band (0.36 V to 0.84 V), every edge of tclk passed through the unknown state, and the RTL counted each rising edge twice, once into and once out of it. The count reached 15 on an 11-bit word and every word was rejected. The bridge now switches at 0.6 V with no unknown band. The RTL's reset also needs a falling edge of rst_n, because the simulator starts its registers unknown, so the macro bench starts rst_n high and pulls it low at 0.5 us.

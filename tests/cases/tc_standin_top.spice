@@ -2,7 +2,7 @@
 
 * A diode-connected npn13G2 fed from vdd through rppd, with a binary rppd ladder above it in
 * place of the trim, so VREF falls as the code rises and follows VBE over temperature.
-.subckt bgr_top vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
+.subckt bgr_analog vdd vss vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off
 
 * feed resistor, 210 kOhm

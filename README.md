@@ -2,7 +2,7 @@
 
 dabchick-ref is a 1.2 V bandgap reference hard macro for IHP SG13G2 on a 3.0 V to 3.6 V supply, built from sg13_hv MOS, npn13G2 and rppd. Its core sums a scaled VBE and a PTAT voltage, and two small currents bend VREF(T) so that dVREF/dT crosses zero three times between -40 C and 125 C (multiple-point curvature compensation, after the article "Bandgap Reference Design by Means of Multiple Point Curvature Compensation", section 4). One 27 C trim of R2 sets VREF. The macro has a start-up kicker, a power-down pin, a six-bit trim ladder and an analog test multiplexer behind 1.2 V to 3.3 V level shifters.
 
-Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register (`rtl/bgr_testreg.sv`) has its Icarus testbench and goes through the kit's stock OpenROAD flow, but it is not yet joined to bgr_top, whose select inputs are still 1.2 V pins. The Python model and one of the four planted faults are still to come. `signoff/pending` lists every open item.
+Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register (`rtl/bgr_testreg.sv`) has its Icarus testbench, goes through the kit's stock OpenROAD flow, and drives the level shifters in bgr_top. In the macro bench its RTL runs in Icarus inside ngspice (d_cosim, `cells/bgr_testreg_cosim.spice`), the fallback of the plan, because the synthesised netlist at transistor level stopped that bench's transient (see the design notes). The Python model and one of the four planted faults are still to come. `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_c
 | bgr_ls | 1.2 V to 3.3 V level shifter, four instances |
 | bgr_testmux | three hv transmission gates onto atest and a PTAT leg that runs only while selected |
 
-The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE that joins them (`bgr_macro`) and ties the op-amp output to the mirror gate line (`bgr_top`). `cells/bgr_core.sch` is written by `scripts/schematic_core.py`, and `cells/bgr_ls.sch` and `cells/bgr_lvok.sch` by `scripts/schematic_ls_lvok.py`. The other schematics are hand-written text.
+The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE that joins them (`bgr_macro`), ties the op-amp output to the mirror gate line (`bgr_analog`, with the level shifters' 1.2 V inputs as pins), and adds the test register (`bgr_top`). The macro bench simulates bgr_top. The other benches simulate bgr_analog with those inputs held low through 1 kOhm, as the register holds them in reset, so the register's simulator does not run in them. `cells/bgr_core.sch` is written by `scripts/schematic_core.py`, and `cells/bgr_ls.sch` and `cells/bgr_lvok.sch` by `scripts/schematic_ls_lvok.py`. The other schematics are hand-written text.
 
 ## Layout
 
@@ -51,7 +51,7 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 | trim5 to trim0 | 3.3 V CMOS, static | R2 trim code, a set bit shortens R2, 100000 is mid range |
 | vref | analog out | about 1.198 V, 5 pF load, no DC load |
 | atest | analog | test pin, 20 pF, open after reset, in power-down and with vdd_lv absent |
-| lv_sel_vbe, lv_sel_ptat, lv_sel_vref, lv_comp_off | 1.2 V CMOS | level-shifter inputs, to be driven by the test register once it is joined to bgr_top |
+| tclk, tdi, tload, rst_n | 1.2 V CMOS | serial test interface (see the datasheet for the register map) |
 
 ## Results
 
@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 | psrr | benches/psrr.sp | psrr_10k_db, vg_track_db |
 | supply | benches/supply.sp | idd_ua, ipd_ua |
 | loop | benches/loop.sp, Tian probe between vgo and vg | pm_deg, ugf_khz |
-| macro | benches/macro.sp, test selects through the level shifters, vdd_lv removed with a select set | vref_v, printed only if every test-mux check passes |
+| macro | benches/macro.sp, test words entered serially through the register (benches/macro_words.sp, written by scripts/serial_words.py), vdd_lv removed with a select set | vref_v, printed only if every test-mux check passes |
 | noise | benches/noise.sp | vn_uvrms |
 | core | benches/core.sp in signoff/bgr_core.toml: the drawn core with its start-up cell and the ladder at code 100000 | vref_v |
 | logic | benches/logic.py: Icarus runs the self-checking testbench benches/logic/bgr_testreg_tb.sv of the test register | failures, x_after_reset |
