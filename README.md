@@ -19,7 +19,7 @@ Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_c
        vref ◄────┘      └──── r2a, r2b ◄── trim ladder      │ 4 level  │◄──│ lvok  │◄─ vdd_lv, pd
                                           trim<5:0> (3.3 V) │ shifters │   └───────┘
                                                             └────▲─────┘
-                                                      lv_sel_*, lv_comp_off (1.2 V pins)
+                                    bgr_testreg (1.2 V) ◄── tclk, tdi, tload, rst_n
 ```
 
 | Leaf (cells/) | Function |
