@@ -1,5 +1,7 @@
 bgr_lvok vdd_lv lock-out transient
-.option abstol=1e-15 reltol=1e-4
+* Gear integration, because with the default trapezoidal rule Newton stalls on the stand-in vg
+* at the falling edge of lsoff at ff and -40 C (timestep too small at 44.5 us).
+.option abstol=1e-15 reltol=1e-4 method=gear
 
 * supplies
 vsup vdd 0 {vdd}
