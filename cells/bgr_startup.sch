@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Start-up kicker} -400 -420 0 0 0.4 0.4 {}
-T {MS senses a unit copy of I_PTAT, and MNS sinks a quarter-unit copy of it through MR and MND, so both currents follow vg together. While the core runs s sits near vdd and k stays low.} -400 -360 0 0 0.2 0.2 {}
-T {A dead core leaves vg at vdd. The weak leg MW1 and MW2 then keeps MND on, s falls and k pulls vg and vcp down until MS outruns the sink. In power-down MNP holds s low, k is held low by pd and the cell draws only leakage.} -400 -330 0 0 0.2 0.2 {}
+T {MS and its cascode MCS copy one leg of the core mirror, and MNS sinks half of what MS alone would carry at vg, through MR and MND, so both currents follow vg together. While the core runs s sits near vdd and k stays low.} -400 -360 0 0 0.2 0.2 {}
+T {A dead core leaves vg at vdd. The weak leg MW1 and MW2 then keeps MND on, s falls and k pulls vg and vcp down until the cascoded leg outruns the sink. A core whose cascode gate vcp is still near vdd also keeps s low, because MCS then starves the sensed leg. In power-down MNP holds s low, k is held low by pd and the cell draws only leakage.} -400 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -200 0 0 {name=p3 lab=vg}
@@ -34,9 +34,9 @@ T {Current sense} 700 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MS l=6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l10 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 720 30 0 1 {name=l11 sig_type=std_logic lab=s}
+C {lab_pin.sym} 720 30 0 1 {name=l11 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 720 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W/L 24/6: one unit of the core mirror, a copy of I_PTAT} 750 -20 0 0 0.2 0.2 {}
+T {W/L 24/6: one unit of the core mirror, a copy of I_PTAT once MCS conducts} 750 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MNP l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l13 sig_type=std_logic lab=s}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 1420 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {W/L 2/8: mirror input, long so that VGS stays well above threshold at 1 uA} 1450 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MNS l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MNS l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l25 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1380 400 0 0 {name=l26 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1420 430 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W/L 2/8: copy of MND, sinks a quarter of the sensed current from s} 1450 380 0 0 0.2 0.2 {}
+T {W/L 4/8 as two fingers of MND: sinks half of the uncascoded unit current from s} 1450 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 600 0 0 {name=MW1 l=50u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l29 sig_type=std_logic lab=vdd}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 720 1170 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1140 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {W/L 0.5/10: as MKG, opens the cascodes together with the mirror} 750 1120 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1140 0 0 {name=MKO l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1140 0 0 {name=MKO l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1110 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1140 0 0 {name=l68 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1420 1140 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {W/L 1/0.5: holds the op-amp's o1 at vdd while s is low, so its second stage cannot hold vg up against the kick. Without it a dead core with k on was a DC solution.} 1450 1120 0 0 0.2 0.2 {}
+T {W/L 1/2: holds the op-amp's o1 at vdd while s is low, so its second stage cannot hold vg up against the kick. Without it a dead core with k on was a DC solution. While the core runs s sits up to 0.12 V below vdd, and the length keeps the leakage into o1 from moving VREF at 125 C.} 1450 1120 0 0 0.2 0.2 {}
 
 C {capa.sym} 1400 1140 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1400 1110 0 1 {name=l61 sig_type=std_logic lab=vg}
@@ -148,3 +148,12 @@ C {capa.sym} 2200 1140 0 0 {name=Cw3 value=20f m=1}
 C {lab_pin.sym} 2200 1110 0 1 {name=l65 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 2200 1170 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {wire estimate} 2250 1120 0 0 0.2 0.2 {}
+
+T {Sense cascode} 700 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1540 0 0 {name=MCS l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1510 0 1 {name=l71 sig_type=std_logic lab=sc}
+C {lab_pin.sym} 680 1540 0 0 {name=l72 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 720 1570 0 1 {name=l73 sig_type=std_logic lab=s}
+C {lab_pin.sym} 720 1540 0 1 {name=l74 sig_type=std_logic lab=vdd}
+T {W/L 8/1 as MC1: the sensed leg sees the core's cascode bias, so the kick holds until the cascodes conduct} 750 1520 0 0 0.2 0.2 {}
+T {With an uncascoded sense the kick ended as soon as vg fell below vdd by a threshold. From a dead core with the Miller capacitor charged, vcp then stayed near vdd and the core crawled for 12 us.} 750 1550 0 0 0.2 0.2 {}
