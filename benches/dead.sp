@@ -25,7 +25,7 @@ Cvref vref 0 5p
 Catest atest 0 20p
 
 Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
-+ lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_top
++ lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_analog
 
 * force the dead core and an idle kicker
 * The operating point holds these nodes, and the transient (without uic) releases them at t=0.

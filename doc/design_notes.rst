@@ -80,7 +80,7 @@ Testbench traps
 Start-up kicker rework
 ----------------------
 
-The kicker now compares two currents that are both mirrored from vg. MS, one 24/6 um unit of the core mirror, carries a copy of I_PTAT into s. MR, a 6/6 um quarter unit, feeds the NMOS mirror MND and MNS, which sinks a quarter of that current from s. A weak leg (MW1 and MW2, two 0.15/50 um PMOS on pd) adds 0.1 uA to 0.35 uA to the sink, so a dead core with vg at vdd still pulls s low and the kicker fires. The release threshold is therefore about 4/3 of that leg's current, and in the running state the sink stays between 0.27 and 0.34 of the sensed current over every process corner at -40 C and 125 C, 3.0 V and 3.6 V (benches/unit/startup.sp). s then sits 28 mV to 45 mV below vdd, so the NOR that drives k draws no shoot-through. The notes below give the failures met while the rework was built.
+The kicker compares two currents that are both mirrored from vg. MS, one 24/6 um unit of the core mirror, carries a copy of I_PTAT into s through the cascode MCS (8/1 um on vcp). MR, a 6/6 um quarter unit, feeds the NMOS mirror MND and MNS (4/8 um in two fingers), which sinks half of an uncascoded unit's current from s. A weak leg (MW1 and MW2, two 0.15/50 um PMOS on pd) adds 0.1 uA to 0.35 uA to the sink, so a dead core with vg at vdd still pulls s low and the kicker fires. A core whose cascode gate vcp is still near vdd also keeps s low, because MCS then starves the sensed leg (see "Kicker released before the cascodes opened"). benches/unit/startup.sp gives the ratio of sink to sensed current at each crossing in doc/runs/crossings.txt. The notes below give the failures met while the first rework was built.
 
 Sense devices of the old unit
 -----------------------------
@@ -177,3 +177,11 @@ The register was first synthesised by Yosys onto the kit's standard cells (66 ce
 Test register clocked twice through the bridge
 ----------------------------------------------
 With an input bridge that has an unknown band (0.36 V to 0.84 V), every edge of tclk passed through the unknown state, and the RTL counted each rising edge twice, once into and once out of it. The count reached 15 on an 11-bit word and every word was rejected. The bridge now switches at 0.6 V with no unknown band. The RTL's reset also needs a falling edge of rst_n, because the simulator starts its registers unknown, so the macro bench starts rst_n high and pulls it low at 0.5 us.
+
+Kicker released before the cascodes opened
+------------------------------------------
+The dead-core bench (benches/dead.sp: vg and vcp at vdd, o1, VREF and the core nodes at 0 V, supply up and pd low) took 12.2 us at tt and 12.6 us at slow_cold, 125 C, 3.6 V against the 10 us limit. The sense compared an uncascoded unit copy at vg with a quarter of it, so the kick stopped as soon as vg fell a threshold below vdd. In a dead core the Miller capacitor holds about vdd, and as the kick pulls vg down it drags o1 low, so the second stage holds vg near its running value. vcp was still near vdd - Vt, because MNV is fed from nb, which charges slowly, and the cascodes and the op-amp's tail barely conducted. MS now feeds s through the cascode MCS on vcp, and MNS sinks half of an uncascoded unit, so a core whose cascodes stay shut keeps s low and is kicked again. The dead core then starts in 5.6 us at tt and at most 7.5 us over the corners and crossings (``signoff sim signoff/bandgap.toml dead``), start-up from pd takes at most 6.2 us, and the supply current rises by about 1.4 uA. s now sits up to 0.12 V below vdd, and MKO at 1/0.5 um leaked enough into o1 to raise VREF by 0.2 mV at 125 C, so MKO is now 1/2 um.
+
+lvok bench at ff and -40 C
+--------------------------
+benches/unit/lvok.sp stopped with "timestep too small" at 44.5 us at ff, -40 C, on its stand-in vg (a diode-connected PMOS on a behavioural source). The stall was numerical, at the falling edge of lsoff under trapezoidal integration: copies with the ramp end or vdd moved slightly ran through with the same trip points, and the cell behaved smoothly at the edge. The bench now uses Gear integration, as the macro benches do, and keeps abstol=1e-15 so that the fA power-down currents stay resolved.

@@ -141,8 +141,8 @@ The first cut was read as netlists and waveforms and rerun from a clean clone. F
    * - F2
      - At ff, 3.6 V and -40 C the kicker never turned off. Its sink grew with (vdd - Vt)^2 while I_PTAT fell.
      - serious
-     - The sense compares a unit copy of I_PTAT with a quarter-unit copy, both from vg, plus a weak leg for the dead core. MKO holds the op-amp's second stage off while the kicker runs.
-     - Rows startup_crossings, psrr_crossings, idd_crossings, ramp_slow and ramp_fast at every corner with -40 C and 125 C, 3.0 V and 3.6 V, in CI. benches/unit/startup.sp at six crossings (doc/runs/crossings.txt): sink 0.27 to 0.34 of the sensed current.
+     - The sense compares a cascoded unit copy of I_PTAT with half an uncascoded unit copy, both from vg, plus a weak leg for the dead core. MKO holds the op-amp's second stage off while the kicker runs.
+     - Rows startup_crossings, psrr_crossings, idd_crossings, ramp_slow and ramp_fast at every corner with -40 C and 125 C, 3.0 V and 3.6 V, in CI. benches/unit/startup.sp at six crossings (doc/runs/crossings.txt). Rows dead_start and dead_start_crossings from a forced dead core.
    * - F3
      - Samples 5 and 11 of tc_mismatch reached 72 and 64 ppm/C with small offsets and mid-range codes.
      - moderate

@@ -25,7 +25,7 @@ Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_c
 | Leaf (cells/) | Function |
 |---|---|
 | bgr_core | Q1, Q2 and Q3 as 12, 96 and 4 unit npn13G2 (1:8), Q3 as a VBE multiplier, R1 and the fixed part of R2 from one rppd unit, cascoded PMOS mirror legs, folded two-stage Miller op-amp with a 648 um2 input pair and an rppd load, power-down switches; drawn |
-| bgr_startup | pulls vg and vcp down, and holds the op-amp's first-stage output o1 at vdd, while a unit copy of I_PTAT is below a quarter-unit copy; makes pd_b |
+| bgr_startup | pulls vg and vcp down, and holds the op-amp's first-stage output o1 at vdd, while a cascoded unit copy of I_PTAT is below half an uncascoded copy; makes pd_b |
 | bgr_inject | Ia into X above a knee where a mirrored 1/32 of I_PTAT meets VBE across R3 (npn13G2 clamp and PMOS mirror); comp_off steers Ia to vss |
 | bgr_extract | Ib out of Q2 below a knee where a mirrored 1/24 of I_PTAT meets VBE across R4 (replica-gated NMOS); comp_off feeds Ib from vdd |
 | bgr_trim | six binary rppd segments of R2, each shorted by an hv NMOS switch |
@@ -103,6 +103,7 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 | tc | benches/tc.py: binary trim search at 27 C, then single operating points every 5 K from -40 C to 125 C and at 27 C with Ia and Ib on, and every 10 K with them off (not for mismatch samples) | box_ppm, zeros, box_off_ppm, code, vref_trim_v |
 | offset | benches/offset.sp: settled power-up transient at code 100000 | offset_mv (x - y), vref_v before trim |
 | startup | benches/startup.sp | settle_us |
+| dead | benches/dead.sp: transient from a forced dead core, supply up and pd low | dead_vref_v, dead_settle_us |
 | ramp | benches/ramp.sp: pd low, vdd ramped in 1 ms and in 1 us | ramp_slow_us, ramp_fast_us |
 | psrr | benches/psrr.sp | psrr_10k_db, vg_track_db |
 | supply | benches/supply.sp | idd_ua, ipd_ua |
