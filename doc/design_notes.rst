@@ -185,3 +185,7 @@ The dead-core bench (benches/dead.sp: vg and vcp at vdd, o1, VREF and the core n
 lvok bench at ff and -40 C
 --------------------------
 benches/unit/lvok.sp stopped with "timestep too small" at 44.5 us at ff, -40 C, on its stand-in vg (a diode-connected PMOS on a behavioural source). The stall was numerical, at the falling edge of lsoff under trapezoidal integration: copies with the ramp end or vdd moved slightly ran through with the same trip points, and the cell behaved smoothly at the edge. The bench now uses Gear integration, as the macro benches do, and keeps abstol=1e-15 so that the fA power-down currents stay resolved.
+
+Op-amp offset against the design target
+---------------------------------------
+With one group's mismatch on at a time (scripts/mismatch_groups.py, 40 samples at tt on the schematic), the PMOS loads, the NMOS sinks and the input pair give 0.33, 0.31 and 0.28 mV of offset sigma, and the rest of the op-amp almost nothing. Three attempts at the 0.4 mV target followed, each over 100 samples (doc/runs/offset_attempts.txt). Longer sinks alone gave 0.409 mV. Longer sinks and loads needed a larger Miller capacitor for the mirror pole of the loads, and gave 0.338 and 0.331 mV on the schematic and 0.387 mV on the extracted core. That capacitor took 3 to 5 dB off PSRR at 10 kHz, down to 40.75 dB at slow_cold, 125 C, 3.0 V, so the attempt was not taken. A Miller capacitor above 30 um a side must be drawn as several squares, because Magic's generator stops there. MPS scaled with longer loads lost its gm and the phase margin (20 to 29 deg), and loads narrower than 2 um gain nothing, because the kit's width sigma is absolute.
