@@ -104,7 +104,7 @@ crossings: netlist
 offset300: netlist layout extract
 	@mkdir -p doc/runs
 	@{ echo "# written by make offset300: signoff sim offset at tt over 300 fixed-seed samples, extracted core"; \
-	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 8 | grep -E '^(offset|row)'; } | tee doc/runs/offset_300.txt
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 6 | grep -E '^(offset|row)'; } | tee doc/runs/offset_300.txt
 
 # trimmed box coefficient at tt with one block's mismatch at a time, results in doc/runs
 F3_SAMPLES := 10

@@ -103,28 +103,20 @@ def startup(folder):
     save(figure, "startup_tt.png")
 
 
-def psrr(folder):
+def over_frequency(folder, bench, ylabel, name, scale=1.0, log_y=False):
+    """One curve a corner against frequency, from a bench's AC or noise run."""
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        table = rerun("psrr", corner, folder / f"psrr_{corner}.txt")
-        axis.semilogx(table[:, 0], table[:, 1], label=corner)
+        table = rerun(bench, corner, folder / f"{bench}_{corner}.txt")
+        axis.plot(table[:, 0], table[:, 1] * scale, label=corner)
+    axis.set_xscale("log")
+    if log_y:
+        axis.set_yscale("log")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
+    axis.set_ylabel(ylabel)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    save(figure, "psrr.png")
-
-
-def noise(folder):
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner in CORNERS:
-        table = rerun("noise", corner, folder / f"noise_{corner}.txt")
-        axis.loglog(table[:, 0], table[:, 1] * 1e9, label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("noise at vref (nV/rtHz)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "noise.png")
+    save(figure, name)
 
 
 def box_samples():
@@ -156,8 +148,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vref_corners()
     startup(folder)
-    psrr(folder)
-    noise(folder)
+    over_frequency(folder, "psrr", "PSRR (dB)", "psrr.png")
+    over_frequency(folder, "noise", "noise at vref (nV/rtHz)", "noise.png", scale=1e9, log_y=True)
     box_samples()
 
 
