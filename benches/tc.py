@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-# Typical corner's VREF at 27 C with code 100000 on the extracted core, the value a production
+# Typical corner's VREF at 27 C with code 100000 on the extracted core (signoff sim tc at tt), the value a production
 # tester trims to
-TRIM_TARGET_V = 1.196598
+TRIM_TARGET_V = 1.196496
 
 BITS = 6
 TRIM_TEMP = 27.0
