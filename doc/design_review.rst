@@ -29,7 +29,7 @@ First review of the plan
      - Knees five times too steep with k = 0.2.
      - moderate
      - k_a = 1/32 and k_b = 1/24, R3 and R4 tuned for three zeros.
-     - tc at tt: 3 zeros, 2.0 ppm/C. tc at slow_cold 4.3 ppm/C; fast_hot is open (start-up fault, listed).
+     - tc at the three corners on the extracted core in CI (rows tc_typical and tc_corners). The zeros of dVREF/dT are printed by the stretch row zeros_stretch.
    * - R4
      - Knees that depend on the MOS threshold.
      - moderate
@@ -195,7 +195,7 @@ Review of the changed plan
      - A 0.46 mV design reads above 0.5 mV in about 28% of 20-sample draws.
      - moderate
      - The offset row takes 100 samples.
-     - Row offset_sigma in CI. The 0.4 mV design target is missed (0.47 mV, listed).
+     - Row offset_sigma in CI. The 0.4 mV design target is missed after three recorded attempts (doc/runs/offset_attempts.txt, listed).
    * - P5
      - The tilt budget named M where G belongs, and left out the legs.
      - minor
@@ -230,7 +230,7 @@ Two changes of the architecture were read by a reviewer who had only the specifi
      - Nothing in CI would catch a top level that leaves MKO on a dangling o1, because no transient reached the dead state.
      - moderate
      - tc solves every point of its curves as a separate operating point, which found the dead state before the fix.
-     - tc at every corner in CI. A bench that forces the dead state at every corner is not built (listed).
+     - tc at every corner in CI, and the dead-core bench (benches/dead.sp), which forces vg and vcp to vdd and o1 and the core nodes to 0 V with the supply up: rows dead_start and dead_start_crossings.
    * - S3
      - Pdump and Non in the extractor share comp_off_b, so both conduct during its edges and pass 10 uA to 20 uA from vdd into q2.
      - minor
