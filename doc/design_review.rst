@@ -44,7 +44,7 @@ First review of the plan
      - Trim range arithmetic.
      - moderate
      - The tc bench prints its code.
-     - tc prints code 32 at tt, 41 at slow_cold and 27 at fast_hot on the extracted core, and the project rows trim_code_corners and trim_code_mismatch hold the code between 1 and 62 at every corner and over the 20 samples. The 300-sample run outside CI is not done yet (listed).
+     - tc prints code 32 at tt, 41 at slow_cold and 27 at fast_hot on the extracted core, and the project rows trim_code_corners and trim_code_mismatch hold the code between 1 and 62 at every corner and over the 20 samples. tc over 300 samples is not run (listed); VREF before trim over 300 samples (``make offset300``) needs codes 0 to 59 at 0.8 mV a step, one sample at the end code 0.
    * - R7
      - Ladder switch resistance budgeted at its best corner.
      - moderate
@@ -54,7 +54,7 @@ First review of the plan
      - Offset budget left no room for the load.
      - moderate
      - Sinks and load at gm/Id under 9 /V.
-     - The offset bench over 100 samples at tt (project row offset_sigma): 0.47 mV sigma on the schematic core. The 300-sample offset run outside CI (``make offset300``) is not done yet (listed).
+     - The offset bench over 100 samples at tt (project row offset_sigma): 0.47 mV sigma on the schematic core. ``make offset300`` (doc/runs/offset_300.txt): 0.524 mV sigma over 300 samples on the extracted core, above the specification's 0.5 mV, so the 100-sample row reads low (listed).
    * - R9
      - Level shifters keep their state when vdd_lv is removed.
      - moderate
@@ -185,7 +185,7 @@ Review of the changed plan
      - The trim range held 2.85 sigma, not 3.
      - moderate
      - The spread is budgeted as a share of the PTAT term (1.8% a sigma).
-     - Rows trim_code_corners and trim_code_mismatch in CI. The 300-sample spread is not run (listed).
+     - Rows trim_code_corners and trim_code_mismatch in CI. VREF before trim over 300 samples (``make offset300``): 8.59 mV sigma, codes 0 to 59 needed.
    * - P3
      - G and M were the values for one Q3 unit.
      - moderate
