@@ -29,7 +29,7 @@ WRITES = {
 
 def rerun(bench, corner, out):
     """Run a bench's deck again in its run folder with a wrdata line, and read the table."""
-    runs = sorted(path for path in SIM.glob(f"bandgap.*/spec/{bench}/{corner}") if path.is_dir())
+    runs = sorted(path for path in SIM.glob(f"bandgap*/spec/{bench}/{corner}") if path.is_dir())
     if not runs:
         sys.exit(f"plot_datasheet: no run of {bench} at {corner} under {SIM}; run signoff sim first")
     folder = runs[0]
@@ -74,7 +74,7 @@ def curve_from_logs(folder, mode):
 def vref_corners():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        runs = sorted(SIM.glob(f"bandgap.*/spec/tc/{corner}"))
+        runs = sorted(SIM.glob(f"bandgap*/spec/tc/{corner}"))
         if not runs:
             sys.exit(f"plot_datasheet: no tc run at {corner} under {SIM}")
         for mode, style in (("on", "-"), ("off", ":")):
@@ -121,7 +121,7 @@ def over_frequency(folder, bench, ylabel, name, scale=1.0, log_y=False):
 
 def box_samples():
     values = []
-    for folder in sorted(SIM.glob("bandgap.*/spec/tc/tt_sample_*")):
+    for folder in sorted(SIM.glob("bandgap*/spec/tc/tt_sample_*")):
         log = (folder / "command.log").read_text()
         box = re.search(r"^box_ppm = (\S+)$", log, re.MULTILINE)
         code = re.search(r"^code = (\S+)$", log, re.MULTILINE)
