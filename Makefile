@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist layout extract test tt signoff units r7 plots f3 clean
+.PHONY: all netlist layout extract test tt signoff units r7 plots f3 model-records clean
 
 all: netlist
 
@@ -100,6 +100,12 @@ offset300: netlist layout extract
 F3_SAMPLES := 10
 f3: netlist extract
 	python3 scripts/f3_attribution.py $(F3_SAMPLES) doc/runs/f3_attribution.txt
+
+# model at tt: trimmed box over mismatch draws beside tc's 20 samples, and output noise, results in doc/runs
+MODEL_BLOCK_SAMPLES := 10
+MODEL_DRAWS := 1000
+model-records: netlist extract
+	python3 scripts/model_records.py $(MODEL_BLOCK_SAMPLES) $(MODEL_DRAWS) doc/runs/model_records.txt
 
 clean:
 	rm -rf build
