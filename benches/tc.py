@@ -64,9 +64,9 @@ def progress(text):
 
 
 def grid(step):
-    """Temperatures from SWEEP_START to SWEEP_STOP in steps, with the trim temperature added."""
-    count = round((SWEEP_STOP - SWEEP_START) / step) + 1
-    return np.union1d(SWEEP_START + step * np.arange(count), [TRIM_TEMP])
+    """Temperatures from SWEEP_START to SWEEP_STOP in steps, with both ends and the trim temperature."""
+    count = int(np.floor((SWEEP_STOP - SWEEP_START) / step + 1e-9)) + 1
+    return np.union1d(SWEEP_START + step * np.arange(count), [SWEEP_STOP, TRIM_TEMP])
 
 
 def sweep_temperatures():

@@ -34,7 +34,7 @@ T {Knee against VBE} 700 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R3 w=0.5u l=5400u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=n}
 C {lab_pin.sym} 700 30 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {0.5u x 6500u: about 3.3 MOhm, tuned with R4 for three zeros at tt} 750 -20 0 0 0.2 0.2 {}
+T {0.5u x 5400u: tuned with R4 for three zeros at tt} 750 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 700 200 0 0 {name=Qa model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 720 170 0 1 {name=l11 sig_type=std_logic lab=n}

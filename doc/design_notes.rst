@@ -189,3 +189,13 @@ benches/unit/lvok.sp stopped with "timestep too small" at 44.5 us at ff, -40 C, 
 Op-amp offset against the design target
 ---------------------------------------
 With one group's mismatch on at a time (scripts/mismatch_groups.py, 40 samples at tt on the schematic), the PMOS loads, the NMOS sinks and the input pair give 0.33, 0.31 and 0.28 mV of offset sigma, and the rest of the op-amp almost nothing. Three attempts at the 0.4 mV target followed, each over 100 samples (doc/runs/offset_attempts.txt). Longer sinks alone gave 0.409 mV. Longer sinks and loads needed a larger Miller capacitor for the mirror pole of the loads, and gave 0.338 and 0.331 mV on the schematic and 0.387 mV on the extracted core. That capacitor took 3 to 5 dB off PSRR at 10 kHz, down to 40.75 dB at slow_cold, 125 C, 3.0 V, so the attempt was not taken. A Miller capacitor above 30 um a side must be drawn as several squares, because Magic's generator stops there. MPS scaled with longer loads lost its gm and the phase margin (20 to 29 deg), and loads narrower than 2 um gain nothing, because the kit's width sigma is absolute.
+
+Model of VREF(T)
+----------------
+The notes below were met while the Python model and its block benches were built (``signoff sim signoff/bandgap.toml model``).
+
+- With tc's ramped transient fallback in the core bench, its .noise gave 195 uVrms against 163 uVrms at the same operating point, and its AC transimpedance from q2 to vref was 26 kOhm against 47 kOhm from two operating points. The noise run leaves that fallback out, and ngspice's default fallback and source stepping both give 163 uVrms.
+- Even without it, AC and DC disagree: the AC transimpedance is 43 to 44 kOhm against 47 kOhm from DC, and it moves by 3% with reltol. Every .noise figure of the project, the macro's noise bench included, may carry a few percent of error. Not mended.
+- At fast_hot and 10 C a measure of an expression of a current failed after the transient fallback, and the point was lost. The bench measures the currents and divides in Python.
+- In a mismatch sample the injector bench found no operating point at -40 C and 0 C, where Qa carries almost no current. Nodesets on the cells' inner nodes let all 19 points solve.
+- tc's coarse grid of 10 K stopped at 120 C, because 165 K is not a whole number of steps, so the mismatch samples and the uncompensated curves missed 125 C. The grid now adds both ends.

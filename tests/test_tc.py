@@ -47,6 +47,13 @@ def test_sweep_grid():
     assert np.allclose(np.diff(TEMPERATURES[TEMPERATURES != 27.0]), 5.0)
 
 
+def test_coarse_grid_reaches_both_ends():
+    # 165 K is not a whole number of 10 K steps, so 125 C must be added
+    coarse = tc.grid(10.0)
+    assert coarse[0] == -40.0 and coarse[-1] == 125.0
+    assert 120.0 in coarse and 27.0 in coarse and len(coarse) == 19
+
+
 def test_three_zeros():
     vref = read_case("tc_three_zeros.log")
     assert np.allclose(vref, three_zero_curve(TEMPERATURES), rtol=0, atol=1e-9)

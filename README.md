@@ -2,7 +2,7 @@
 
 dabchick-ref is a 1.2 V bandgap reference hard macro for IHP SG13G2 on a 3.0 V to 3.6 V supply, built from sg13_hv MOS, npn13G2 and rppd. Its core sums a scaled VBE and a PTAT voltage, and two small currents bend VREF(T) so that dVREF/dT crosses zero three times between -40 C and 125 C (multiple-point curvature compensation, after the article "Bandgap Reference Design by Means of Multiple Point Curvature Compensation", section 4). One 27 C trim of R2 sets VREF. The macro has a start-up kicker, a power-down pin, a six-bit trim ladder and an analog test multiplexer behind 1.2 V to 3.3 V level shifters.
 
-Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register (`rtl/bgr_testreg.sv`) has its Icarus testbench, goes through the kit's stock OpenROAD flow, and drives the level shifters in bgr_top. In the macro bench its RTL runs in Icarus inside ngspice (d_cosim, `cells/bgr_testreg_cosim.spice`), the fallback of the plan, because the synthesised netlist at transistor level stopped that bench's transient (see the design notes). The Python model and one of the four planted faults are still to come. `signoff/pending` lists every open item.
+Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_core.tcl`), and every bench of the macro simulates its extracted netlist; the other leaves are schematics. The serial test register (`rtl/bgr_testreg.sv`) has its Icarus testbench, goes through the kit's stock OpenROAD flow, and drives the level shifters in bgr_top. In the macro bench its RTL runs in Icarus inside ngspice (d_cosim, `cells/bgr_testreg_cosim.spice`), the fallback of the plan, because the synthesised netlist at transistor level stopped that bench's transient (see the design notes). The Python model (`model/bgr_model.py`) takes its parameters from block benches of bgr_core, bgr_inject and bgr_extract and is compared with the macro's VREF(T) at every corner. `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -112,12 +112,13 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 | noise | benches/noise.sp | vn_uvrms |
 | core | benches/core.sp in signoff/bgr_core.toml: the drawn core with its start-up cell and the ladder at code 100000 | vref_v |
 | logic | benches/logic.py: Icarus runs the self-checking testbench benches/logic/bgr_testreg_tb.sv of the test register | failures, x_after_reset |
+| model | benches/model.py: core bench (bgr_core among its neighbours, Ia and Ib steered off), injector and extractor benches on the core's bias, the Python model (model/bgr_model.py), and the whole macro's single operating points at code 100000 every 10 K from -40 C to 125 C | err_mv, model_box_ppm, model_code, model_vn_uvrms |
 | flow | benches/flow.py: the stock OpenROAD flow of the kit on bgr_testreg (flow/config.mk, flow/bgr_testreg.sdc), then OpenSTA at the slow and fast library corners with a 5% derate | worst_slack_ns, drc_violations |
 
-Planted faults check that sign-off catches a designer's slip: `tests/faults/q3_corner_column.patch` puts the right-hand Q3 units of the layout into the dummy ring (caught by LVS), `tests/faults/startup_sink_unit.patch` draws the start-up sink as a whole mirror unit (caught by the supply current row), and `tests/faults/testreg_long_word.patch` lets the test register load a word with extra bits in front (caught by the logic bench).
+Planted faults check that sign-off catches a designer's slip: `tests/faults/q3_corner_column.patch` puts the right-hand Q3 units of the layout into the dummy ring (caught by LVS), `tests/faults/startup_sink_unit.patch` draws the start-up sink as a whole mirror unit (caught by the supply current row), `tests/faults/testreg_long_word.patch` lets the test register load a word with extra bits in front (caught by the logic bench), and `tests/faults/inject_r3_width.patch` draws R3 of the injector in the core's rppd width, so Ia never starts (caught by the model's box coefficient, row model_tc).
 
 The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. Of the cells only bgr_core is drawn, so that DRC has run on bgr_core alone (`signoff run signoff/bgr_core.toml`).
 
-`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), `make f3` records the sigma of the trimmed box coefficient with one block's mismatch at a time (doc/runs/f3_attribution.txt), and `make offset300` records the 300-sample offset run (not run yet).
+`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), `make model-records` records the model's trimmed box coefficient over 1000 mismatch draws beside tc's 20 samples, and its output noise with the main contributors (doc/runs/model_records.txt). `make f3` records the sigma of the trimmed box coefficient with one block's mismatch at a time (doc/runs/f3_attribution.txt), and `make offset300` records the 300-sample offset run (doc/runs/offset_300.txt).
 
 Python packages come from PyPI (`requirements.txt`), and `.ci/run` installs them.
