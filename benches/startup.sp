@@ -39,7 +39,9 @@ set num_threads=1
 save v(vref) v(pd)
 
 echo startup: transient over the enable edge
-tran 10n 40u 0 20n uic
+* A 1 ns first step at each breakpoint: with 10 ns the step at the enable edge failed at tt,
+* 125 C, 3.0 V (timestep too small at node r of the start-up cell).
+tran 1n 40u 0 20n uic
 
 * Find the edge and the final value
 * Helper measures go to /dev/null, because every printed name = value line is taken as a figure.
