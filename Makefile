@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist layout extract test tt signoff units r7 plots f3 datasheet-plots model-records clean
+.PHONY: all netlist layout extract test tt signoff units r7 f3 datasheet-plots model-records clean
 
 all: netlist
 
@@ -87,12 +87,6 @@ r7: netlist
 	for code in 31 32; do \
 		SIGNOFF_DIR=$(CURDIR)/build/r7/code$$code $(TC_AT_TT) --code $$code || exit 1; \
 	done; } | tee doc/runs/r7_tt.txt
-
-# datasheet curve: tc at tt with its sweeps kept, plotted into doc/
-plots: netlist
-	signoff sim $(CONFIG) tc --corner tt --samples 0 > /dev/null
-	SIGNOFF_DIR=$(CURDIR)/build/plots $(TC_AT_TT) --keep > build/plots.txt
-	python3 scripts/plot_vref.py build/plots $$(sed -n 's/^code = //p' build/plots.txt) doc/vref_tt.png
 
 # datasheet curves from the run folders of the last signoff run (or SIM=folder)
 SIM ?= build/signoff

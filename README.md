@@ -55,32 +55,33 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bandgap.toml` by `.ci/run` on a clean clone on 2026-12-25 (commit 611b1de), except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics. The trim target is 1.196598 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-25 (commit c423c8c), which ended SIGNOFF PASS on both configurations in 20.8 minutes on 8 cores, except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
 
-| Row | Limit | tt | slow_cold | fast_hot | Core | Status |
-|---|---|---|---|---|---|---|
-| Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 1.86 (code 32) | 2.72 (code 41) | 2.32 (code 27) | extracted | met |
-| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 26.9, codes 6 to 58 | | | extracted | met |
-| Zeros of dVREF/dT | 3 (stretch) | 8 | 2 | 4 | extracted | met at tt |
-| Box coefficient with Ia and Ib off (ppm/C) | reported | 10.1 | 12.0 | 9.8 | extracted | |
-| Start-up to 0.1%, 5 pF (us) | 10 | 2.99 | 5.20 | 5.32 | extracted | met; worst crossing 6.04 |
-| Start-up from a 1 us supply ramp, pd low (us) | 10 | | | | extracted | met, 3.70 to 4.90 over the crossings |
-| PSRR at 10 kHz (dB) | 40 | 48.7 | 48.2 | 48.6 | extracted | met; one crossing (ff, -40 C, 3.6 V) not measured, listed |
-| Supply current (uA) | 50 | 28.6 | | | extracted | met; 20.7 to 41.1 over the crossings |
-| Power-down current at 125 C (uA) | 0.5 | | | 0.0091 worst | extracted | met |
-| Phase margin, 5 pF (deg) | 45 | 58.2 | 62.6 | 47.9 | extracted | met |
-| Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 644 | 661 | 674 | extracted | met |
-| Op-amp offset, sigma of 100 samples (mV) | 0.5 | 0.482 | | | extracted | met; 0.4 design target missed |
-| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.80 | | | extracted | missed |
-| VREF of the whole macro (V) | 1.14 to 1.26 | | | 1.19 | extracted | not measured at tt and slow_cold, listed |
-| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | 200 (stretch) | 156 | 139 | 179 | extracted | met |
-| VREF of the drawn core alone (V), `signoff run signoff/bgr_core.toml` | 1.14 to 1.26 | 1.1972 | 1.2002 | 1.1899 | extracted | met, with DRC and LVS |
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 2.46 (code 32) | 1.35 (code 41) | 4.45 (code 27) | met |
+| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 28.8, codes 6 to 57 | | | met |
+| Zeros of dVREF/dT | 3 (stretch) | 2 | 4 | 2 | missed at tt, listed |
+| Box coefficient with Ia and Ib off (ppm/C) | reported | 9.6 | 10.8 | 10.4 | |
+| Start-up from pd to 0.1%, 5 pF (us) | 10 | 5.16 | 5.34 | 5.28 | met; worst crossing 6.26 |
+| Start-up from a dead core, supply up (us) | 10 (project) | 5.59 | 6.46 | 6.34 | met; worst crossing 7.52 |
+| Start-up from a 1 us supply ramp, pd low (us) | 10 | | | | met, 4.08 to 6.03 over the crossings |
+| PSRR at 10 kHz (dB) | 40 | 47.7 | 48.2 | 48.6 | met; 44.0 to 53.2 over the crossings |
+| Supply current (uA) | 50 | 30.0 | | | met; 21.8 to 43.1 over the crossings |
+| Power-down current at 125 C (uA) | 0.5 | | | 0.0087 worst | met |
+| Phase margin, 5 pF (deg) | 45 | 58.0 | 62.6 | 47.9 | met |
+| Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 650 | 664 | 677 | met |
+| Op-amp offset, sigma of 100 samples (mV) | 0.5 | 0.482 | | | met; 0.524 over 300 samples (`make offset300`), listed |
+| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.82 | | | missed, listed |
+| VREF of the whole macro, test words entered serially (V) | 1.14 to 1.26 | 1.1965 | 1.2017 | 1.1908 | met, every test-mux check passed |
+| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | 200 (stretch) | 178 | 139 | 179 | met |
+| Model against the transistors' VREF(T), code 100000 (mV) | 0.5 | 0.033 | 0.033 | 0.034 | met (model and extracted core) |
+| Model's box coefficient after its own trim (ppm/C) | 10 (project) | 2.59 | 1.16 | 4.89 | met (model) |
+| Test register bench failures, unknown outputs after reset | 0 | 0, 0 | | | met (RTL in Icarus) |
+| Register flow: worst slack, routing violations | 0 ns, 0 | 0.165 ns (hold, fast corner), 0 | | | met |
+| VREF of the drawn core alone (V), `signoff/bgr_core.toml` | 1.14 to 1.26 | 1.1971 | 1.2001 | 1.1898 | met, with DRC and LVS |
 
-The macro bench's VREF at fast_hot (1.19 V) is from `signoff sim signoff/bandgap.toml macro --corner fast_hot` after the fix of its comp_off check; at tt and slow_cold its transient stops at the falling edge of comp_off, which `signoff/pending` lists.
-
-![VREF against temperature at tt](doc/vref_tt.png)
-
-The curve is from the first cut (schematic, `make plots` before the unit arrays) and has not been redrawn for the current design.
+The datasheet, doc/datasheet.md, gives these figures as a user would read them, with the curves.
 
 ## Use on a fresh machine
 
@@ -92,7 +93,7 @@ Run the tests of the project's own measurement code:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Python packages, netlists the schematics, draws and extracts bgr_core (`make layout extract`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `make extract` writes build/extracted/bgr_core_selft0.spice, Magic's netlist of the drawn core with selft=0 on every npn13G2 as in the schematic, and every bench of signoff/bandgap.toml simulates the core from it. `make units` runs the leaf testbenches in benches/unit at the three corners, and `make r7` and `make plots` write the recorded runs in doc/.
+CI runs `bash .ci/run`, which installs the Python packages, netlists the schematics, draws and extracts bgr_core (`make layout extract`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `make extract` writes build/extracted/bgr_core_selft0.spice, Magic's netlist of the drawn core with selft=0 on every npn13G2 as in the schematic, and every bench of signoff/bandgap.toml simulates the core from it. `make units` runs the leaf testbenches in benches/unit at the three corners, `make r7` writes its recorded run in doc/runs, and `make datasheet-plots` draws the datasheet's curves from the run folders of the last `signoff run` (or `SIM=folder`).
 
 ## Verification
 
