@@ -4,9 +4,10 @@ import pathlib
 import re
 import sys
 
-KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "cap_cmim"}
+from mm_only import silence
 
-# Match groups against CELL:INSTANCE, the instance without its leading X
+
+# Match groups against CELL:INSTANCE, the instance without its leading X, as mm_only names them
 OP_AMP_REST = r"MPT|MCT|MNC[AB]|MPS|MRL|Cc(_\d+)?|RL_\d+|Rz_\d+|MPNB|MNB|MPNC|MNNC|MNV|MPV"
 OP_AMP = rf"MP[AB]_\d+|MPL[AB]|MNS[AB]|{OP_AMP_REST}"
 GROUPS = {
@@ -21,32 +22,17 @@ GROUPS = {
 }
 
 
-def instance_device(fields):
-    """kit device of an instance line, or None"""
-    for field in fields[1:]:
-        if field in KIT_DEVICES:
-            return field
-    return None
-
-
 def write_group(source, target, pattern):
     """copy every netlist, mm_ok=0 on each kit instance outside the group"""
     target.mkdir(parents=True, exist_ok=True)
     kept, silenced = [], 0
     for netlist in sorted(source.glob("*.spice")):
-        cell = netlist.stem
-        lines = []
-        for line in netlist.read_text().splitlines():
-            fields = line.split()
-            if fields and fields[0].startswith("X") and instance_device(fields):
-                name = f"{cell}:{fields[0][1:]}"
-                if re.fullmatch(pattern, name):
-                    kept.append(name)
-                else:
-                    line += " mm_ok=0"
-                    silenced += 1
-            lines.append(line)
+        lines, kept_here, switched = silence(
+            netlist.read_text().splitlines(),
+            lambda block, instance, _: re.fullmatch(pattern, f"{block}:{instance[1:]}") is not None, netlist)
         (target / netlist.name).write_text("\n".join(lines) + "\n")
+        kept += kept_here
+        silenced += switched
     return kept, silenced
 
 
