@@ -22,22 +22,41 @@ SWEEP_STOP = 125.0
 SWEEP_STEP = 5.0
 OFF_STEP = 10.0
 
-# Every point of a curve is its own operating point from a reset circuit. DC temperature sweeps
+# Every point of a curve is its own operating point in its own ngspice run. DC temperature sweeps
 # of the macro ran into false solutions (up to 5 mV, and in some mismatch samples volts, off
 # VREF) that single operating points did not share.
-# Newton starts near the running core, as in the macro benches. Where Newton and source stepping
-# fail, ngspice's own transient fallback (optran) ramps the sources up over 5 us and runs to 20 us
-# in 20 ns steps. With its default of 100 ns steps over 10 us and no ramp it failed at slow_cold
-# after minutes a point (the tc curves at slow_cold took 28 minutes of the CI run of commit
-# 96b9555); with the ramp, a trial at slow_cold solved those points in about 8 s each. A point
-# still without a value is retried from a power-up transient at that temperature, read once VREF
-# has settled. Gmin stepping is left out: in that run it found 30 of the 50 points it was tried
-# on, and its attempt at slow_cold took 5 minutes for 4 points and found none.
+# A run starts Newton from the solution of a neighbouring point (its named nets as a .nodeset):
+# the trim codes from code 100000's point at 27 C, and each point of a curve from the one 5 K or
+# 10 K nearer 27 C. Newton then converges in 20 to 55 iterations, where a run from the few nodes
+# of NODESET takes source stepping (about 1000 iterations) or the transient fallback (about
+# 7000). The first point of a corner or sample, the first point with Ia and Ib off, and a point
+# where Newton alone fails start from NODESET, near the running core, as in the macro benches. Where
+# Newton and source stepping fail, ngspice's own transient fallback (optran) ramps the sources up
+# over 5 us and runs to 20 us in 20 ns steps. With its default of 100 ns steps over 10 us and no
+# ramp it failed at slow_cold after minutes a point (the tc curves at slow_cold took 28 minutes of
+# the CI run of commit 96b9555); with the ramp, a trial at slow_cold solved those points in about 8
+# s each. A point still without a value is retried from a power-up transient at that temperature,
+# read once VREF has settled. Gmin stepping is left out: in that run it found 30 of the 50 points it
+# was tried on, and its attempt at slow_cold took 5 minutes for 4 points and found none.
 NODESET = (".nodeset v(xdut.vg)={vdd-1.1} v(vref)=1.2 v(xdut.xmacro.x)=0.75 v(xdut.xmacro.y)=0.75 "
            "v(xdut.xmacro.q2)=0.7 v(xdut.xmacro.vcp)={vdd-1.6}")
 OPTRAN = "optran 1 0 1 20n 20u 5u"
+# Newton alone: no source stepping, and a transient fallback of 2 ns, which ngspice reports as
+# finished whatever it reached. A run whose notes name a fallback gives no value.
+OPTRAN_NEWTON = "optran 1 0 0 1n 2n 0"
+FALLBACK_NOTE = re.compile(r"source stepping|gmin stepping|Transient op", re.IGNORECASE)
 POINT_ATTEMPTS = (("op", True, ""),
                   ("tran", False, "method=gear reltol=1e-6 vntol=1e-9 abstol=1e-13"))
+SEED_NODE = re.compile(r"^v\(([^()#]+)\)$")
+# A seed holds the named nets away from 0 V: ngspice's .nodeset costs each iteration time in
+# proportion to the nodes it holds (the whole solution took 48 ms an iteration, these about
+# 80 nets 7 ms), and a net at 0 V starts there anyway. Nets that the extraction or xschem
+# named, the pieces of a wire and the taps of a resistor chain, follow their neighbours.
+SEED_MIN_V = 0.01
+# Newton from a seed stops once its steps fall below reltol; 1e-6 holds that to about 1 uV of
+# VREF, for a few more of its 20 to 55 iterations
+SEEDED_OPTIONS = "reltol=1e-6 vntol=1e-9"
+AUTO_NET = re.compile(r"^(net_?\d|well_)")
 SETTLED_V = 10e-6
 RUNNING_V = 0.5
 POINT = re.compile(r"^point\s+(\S+)\s*$")
@@ -166,6 +185,33 @@ def spiceinit_lines():
     return ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {model}" for model in models)]
 
 
+def open_bases(netlist):
+    """Nets of a netlist that only an npn13G2 base and capacitors touch, in any subcircuit."""
+    statements, bases, touched = [], set(), {}
+    for line in netlist.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    subcircuit = ""
+    for statement in statements:
+        words = statement.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            subcircuit = words[1]
+        elif head == ".ends":
+            subcircuit = ""
+        elif not head.startswith(".") and head[0] != "c":
+            nets = [word for word in words[1:] if "=" not in word]
+            for net in nets:
+                touched[(subcircuit, net)] = touched.get((subcircuit, net), 0) + 1
+            if head[0] == "x" and len(nets) >= 5 and nets[4].lower() == "npn13g2":
+                bases.add((subcircuit, nets[1]))
+    return {net for subcircuit, net in bases if touched[(subcircuit, net)] == 1}
+
+
 # Every run of a sample is its own ngspice process on the same header, netlist, top level and
 # fixture, and only the .param line after the fixture differs. The mismatch draw is made from
 # .option seed while the netlist is expanded, so every trim and curve run sees the same devices.
@@ -179,18 +225,26 @@ class Bench:
                 raise MeasurementError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
+        # solution files by (code, comp_off, temperature), and the trim search's first one
+        self.solutions, self.trim_seed = {}, None
+        self.open_bases = open_bases(Path(netlist).read_text(errors="replace"))
 
-    def points(self, name, code, comp_off, temperatures):
-        """VREF from a separate operating point at each temperature, retried where one fails."""
+    def points(self, name, code, comp_off, temperatures, seed=None):
+        """VREF from a separate operating point at each temperature, retried where one fails.
+
+        The points are solved outward from the trim temperature, each from the solution of the
+        point before it (the first from seed, a solution file, or from the few nodes of NODESET
+        without one). Points left without a value go through the attempts of POINT_ATTEMPTS.
+        """
         temperatures = [float(value) for value in temperatures]
-        values = {}
-        for attempt, (mode, guess, options) in enumerate(POINT_ATTEMPTS, start=1):
+        # the chain's runs take the place of the first attempt, each with its own guess
+        values = self.chained_points(name, code, comp_off, temperatures, seed)
+        for attempt, (mode, guess, options) in enumerate(POINT_ATTEMPTS[1:], start=2):
             missing = [t for t in temperatures if t not in values]
             if not missing:
                 break
-            if attempt > 1:
-                how = "a power-up transient" if mode == "tran" else options or "no guess"
-                progress(f"retrying {len(missing)} operating points of {name} with {how}")
+            how = "a power-up transient" if mode == "tran" else options or "no guess"
+            progress(f"retrying {len(missing)} operating points of {name} with {how}")
             values |= self.solve_points(f"{name}_{attempt}", code, comp_off, missing, mode, guess, options)
         missing = [t for t in temperatures if t not in values]
         if missing:
@@ -201,7 +255,101 @@ class Bench:
             np.savetxt(self.folder / f"{name}.txt", table, fmt="%.10g", header="temperature vref")
         return table[:, 0], table[:, 1]
 
-    def solve_points(self, name, code, comp_off, temperatures, mode, guess, options):
+    def chained_points(self, name, code, comp_off, temperatures, seed):
+        """Seeded single points, outward from the trim temperature in both directions, each from
+        the solution of the point before it. (A seed extrapolated from the last two solutions of
+        a branch was tried at tt: Newton failed from it at 100 C, where it converged from the
+        solution at 95 C.)"""
+        start = min(temperatures, key=lambda t: abs(t - TRIM_TEMP))
+        upward = sorted(t for t in temperatures if t >= start)
+        downward = sorted((t for t in temperatures if t < start), reverse=True)
+        values, last = {}, {}
+        for branch in (upward, downward):
+            guess = last.get(start, seed)
+            for temperature in branch:
+                label = f"{name}_{temperature:g}C".replace("-", "m")
+                value, solution, newton = self.solve_point(label, code, comp_off, temperature, guess)
+                if value is None:
+                    continue
+                values[temperature] = value
+                if solution is not None:
+                    # Once Newton alone has failed, the rest of the branch starts afresh: in mismatch
+                    # sample 1 at tt it failed from 70 C to 125 C, even from each point's own
+                    # solution, and a failed attempt took 2 s to 30 s
+                    guess = solution if newton else None
+                    last[temperature] = solution
+                    self.solutions[(code, bool(comp_off), temperature)] = solution
+        return values
+
+    def solve_point(self, name, code, comp_off, temperature, seed):
+        """One operating point, from seed's solution where given: its VREF (or None), its solution,
+        and whether Newton alone converged where it was tried.
+
+        A solution is (temperature, .nodeset file of its named nets). From a seed, Newton starts
+        from those nets and must converge without ngspice's fallbacks. Where it does not, or without
+        a seed, the point starts from NODESET with the fallbacks, and Newton alone then starts
+        again from that point's own solution.
+        """
+        if seed is not None:
+            value, solution = self.newton_from(name, code, comp_off, temperature, seed)
+            if value is not None:
+                return value, solution, True
+        fresh = self.folder / f"{name}_fresh.nodeset"
+        values = self.solve_points(f"{name}_fresh", code, comp_off, [temperature], "op", True, "", save=fresh)
+        if temperature not in values:
+            return None, None, False
+        first = self.seed_of(temperature, fresh)
+        if first is None:
+            return values[temperature], None, False
+        # A point from ngspice's transient fallback left VREF up to 10 uV off its operating point
+        # (k1 of the start-up cell and atest had not settled), and one from source stepping up to
+        # 12 uV off the line of its seeded neighbours (the model bench's macro curve at fast_hot,
+        # 27 C), with its nets near 0 V where source stepping had left them. Newton from the
+        # point's own named nets settles it, and the curve goes on from there.
+        value, settled = self.newton_from(f"{name}_settled", code, comp_off, temperature, first)
+        if value is not None:
+            return value, settled, True
+        return values[temperature], first, False
+
+    def newton_from(self, name, code, comp_off, temperature, seed):
+        """Newton alone from seed's named nets: VREF and the solution, or None where it fails."""
+        solution = self.folder / f"{name}.nodeset"
+        values = self.solve_points(name, code, comp_off, [temperature], "op", False, SEEDED_OPTIONS,
+                                   seed=seed[1], save=solution, newton_only=True)
+        if temperature in values and self.seed_of(temperature, solution) is not None:
+            return values[temperature], self.seed_of(temperature, solution)
+        return None, None
+
+    @staticmethod
+    def seed_of(temperature, solution):
+        """(temperature, solution's .nodeset file), or None if it was not written."""
+        return (temperature, solution) if solution.is_file() else None
+
+    def write_seed(self, raw, target):
+        """A .nodeset file of the named nets away from 0 V in an ASCII operating-point file. The
+        dummies' open bases are left out: held by a .nodeset, an open base brings back the
+        dummy's failure in Newton that opening it removed."""
+        lines = raw.read_text(errors="replace").splitlines()
+        try:
+            count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+            names = [lines[lines.index("Variables:") + 1 + index].split("\t")[2] for index in range(count)]
+            start = lines.index("Values:") + 1
+            values = [float(line.split("\t")[-1]) for line in lines[start:start + count]]
+        except (StopIteration, ValueError, IndexError) as error:
+            raise MeasurementError(f"{raw} is not an operating point ngspice wrote: {error}") from error
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{raw} holds {len(values)} finite values for {count} variables")
+        nodes = [(match.group(1), value) for match, value in
+                 ((SEED_NODE.match(name), value) for name, value in zip(names, values))
+                 if match and match.group(1).rsplit(".", 1)[-1] not in self.open_bases]
+        named = [f".nodeset v({node})={value:.12g}" for node, value in nodes
+                 if abs(value) >= SEED_MIN_V and not AUTO_NET.match(node.rsplit(".", 1)[-1])]
+        if not named:
+            raise MeasurementError(f"{raw} holds no node voltage")
+        target.write_text("\n".join(named) + "\n")
+
+    def solve_points(self, name, code, comp_off, temperatures, mode, guess, options, seed=None, save=None,
+                     newton_only=False):
         bits = " ".join(f"bit_{bit}={code >> bit & 1}" for bit in range(BITS))
         lines = [
             f"tc {name}, code {code:0{BITS}b}, comp {'off' if comp_off else 'on'}, single points",
@@ -212,17 +360,21 @@ class Bench:
             f".param {bits} comp_off={int(comp_off)} start_level={int(mode == 'op')}",
             f".options reltol=1e-5 vntol=1e-8 abstol=1e-12 {options}",
             NODESET if guess else "",
+            f'.include "{seed}"' if seed is not None else "",
             ".control",
         ]
         # Reset before each point, because an operating point started from the last one failed
         # where a fresh one converged
         for temperature in temperatures:
-            lines += ["reset", OPTRAN if mode == "op" else "", f"option temp={temperature:g}",
+            optran = (OPTRAN_NEWTON if newton_only else OPTRAN) if mode == "op" else ""
+            lines += ["reset", optran, f"option temp={temperature:g}",
                       f'echo "point {temperature:g}"']
             # A solution with VREF below RUNNING_V is the core's off state, which the macro
             # does not reach from power-up, so it is not taken and the point is retried
             if mode == "op":
-                lines += ["op", "let vref_point = v(vref)", f"if vref_point gt {RUNNING_V:g}",
+                keep = ["set filetype=ascii", f'write {save.with_suffix(".raw").name} all'] if save else []
+                # the solution is written before any vector of the deck's own joins the plot
+                lines += ["op", *keep, "let vref_point = v(vref)", f"if vref_point gt {RUNNING_V:g}",
                           "print vref_point", "end"]
             else:
                 # vdd ramps up in 0.5 us and the kicker starts the core. The value is taken only
@@ -247,18 +399,34 @@ class Bench:
             subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
                            stdin=subprocess.DEVNULL, stdout=stream, stderr=notes)
         values = parse_points(log.read_text(errors="replace"), temperatures, log)
+        if newton_only and FALLBACK_NOTE.search(log.with_suffix(".err").read_text(errors="replace")):
+            values = {}
+        if save is not None:
+            raw = save.with_suffix(".raw")
+            save.unlink(missing_ok=True)
+            if values and raw.is_file():
+                self.write_seed(raw, save)
+            raw.unlink(missing_ok=True)
         if not self.keep:
             deck.unlink()
+            for path in (log, log.with_suffix(".err")):
+                path.unlink(missing_ok=True)
         return values
 
     def trim_vref(self, code):
-        _, vref = self.points(f"tc_trim_{code:02d}", code, False, [TRIM_TEMP])
+        # every code after the first starts from the first code's solution at the trim temperature
+        _, vref = self.points(f"tc_trim_{code:02d}", code, False, [TRIM_TEMP], seed=self.trim_seed)
+        if self.trim_seed is None:
+            self.trim_seed = self.solutions.get((code, False, TRIM_TEMP))
         progress(f"code {code} ({code:0{BITS}b}) gives VREF {vref[0]:.6f} V at {TRIM_TEMP:g} C")
         return vref[0]
 
     def curve(self, code, comp_off, temperatures):
         mode = "off" if comp_off else "on"
-        temperatures, vref = self.points(f"tc_points_{code:02d}_comp_{mode}", code, comp_off, temperatures)
+        # the curve starts from the trim search's solution of this code; with Ia and Ib steered
+        # off, Newton did not converge from it, so that curve starts afresh
+        seed = None if comp_off else self.solutions.get((code, False, TRIM_TEMP))
+        temperatures, vref = self.points(f"tc_points_{code:02d}_comp_{mode}", code, comp_off, temperatures, seed)
         progress(f"solved code {code} with comp {mode} at {len(temperatures)} points: "
                  f"VREF {vref.min():.6f} V to {vref.max():.6f} V")
         return temperatures, vref

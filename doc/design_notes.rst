@@ -160,7 +160,7 @@ The macro bench sets comp_off at 155 us and clears it at 185 us while the core r
 
 Operating points that took minutes
 ----------------------------------
-The tc curves at slow_cold took 28 minutes of the CI run on the extracted core, most of the run's length. Where Newton and source stepping failed, ngspice's transient fallback with its default of 100 ns steps over 10 us and no ramp ran for minutes a point and then failed, and gmin stepping, tried next, found 30 of the 50 points it was given. Every operating point of tc and psrr now sets that fallback to ramp the sources over 5 us and run to 20 us in 20 ns steps (optran), and gmin stepping is no longer tried. tc at slow_cold then took 4.5 minutes with the same figures (2.72 ppm/C at code 41), and psrr at ff, -40 C, 3.6 V, which had found no operating point, gave 70.3 dB. Newton alone never converged on the macro, even from the exact solution as a nodeset or with 1000 iterations, so every operating point goes through source stepping (about 2.5 s). The cause was not found.
+The tc curves at slow_cold took 28 minutes of the CI run on the extracted core, most of the run's length. Where Newton and source stepping failed, ngspice's transient fallback with its default of 100 ns steps over 10 us and no ramp ran for minutes a point and then failed, and gmin stepping, tried next, found 30 of the 50 points it was given. Every operating point of tc and psrr now sets that fallback to ramp the sources over 5 us and run to 20 us in 20 ns steps (optran), and gmin stepping is no longer tried. tc at slow_cold then took 4.5 minutes with the same figures (2.72 ppm/C at code 41), and psrr at ff, -40 C, 3.6 V, which had found no operating point, gave 70.3 dB. Newton alone never converged on the macro, even from the exact solution as a nodeset or with 1000 iterations, so every operating point went through source stepping (about 2.5 s). The cause was found later in the dummy npn units (see "Newton and the dummy npn units").
 
 Sources at zero after the ramped fallback
 -----------------------------------------
@@ -199,3 +199,23 @@ The notes below were met while the Python model and its block benches were built
 - At fast_hot and 10 C a measure of an expression of a current failed after the transient fallback, and the point was lost. The bench measures the currents and divides in Python.
 - In a mismatch sample the injector bench found no operating point at -40 C and 0 C, where Qa carries almost no current. Nodesets on the cells' inner nodes let all 19 points solve.
 - tc's coarse grid of 10 K stopped at 120 C, because 165 K is not a whole number of steps, so the mismatch samples and the uncompensated curves missed 125 C. The grid now adds both ends.
+
+Newton and the dummy npn units
+------------------------------
+A single npn13G2 unit with collector, base and emitter on vss (selft=0, alone in a deck) took 666 iterations and source stepping to its operating point, at default tolerances as well as at the project's. The same unit with any one terminal left open converged in 6 to 28 iterations, and a unit with its terminals on a node held by 1 Ohm or by a source did not. Removing the parameters of the kit's VBIC model one at a time (a copy of the model in a scratch deck, not in the project) showed that dropping any of rci, vo or hrcf, the quasi-saturation of the collector, lets Newton converge. The 48 dummy units of the array's ring, all on vss, therefore made every operating point of the macro fall through Newton: from the exact solution of the external nodes as a .nodeset, Newton failed, source stepping took about 1000 iterations (2.5 s), and where that failed the transient fallback took about 7000 (11 s to 20 s). Without the dummies, the same .nodeset converged in 15 iterations.
+
+The dummies now keep collector and emitter on vss and leave the base open (layout/bgr_core.tcl no longer draws the base strap of a dummy; the schematic, written by scripts/schematic_core.py, has the 48 units QD_1 to QD_48 with their bases on xschem's no-connect marker, and LVS matches). An open base sits between two junctions at zero bias and carries no current; the figures of tc at tt and fast_hot on the old netlist and on the new one agree to 0.03% in the box coefficient and to 1 uV in VREF at the trim point (benches/tc.py of commit 7381cd2 run on the new extraction). The change moved the extraction's order of the npn instances, so the kit draws a different mismatch for each unit, and a mismatch sample of the same seed is not the same sample as before; the MOS and resistor draws are unchanged. A .nodeset on an open base brings the failure back, so the tc bench leaves those nets out of its seeds.
+
+Curves from a neighbouring solution
+-----------------------------------
+tc now starts each point's Newton from the solution of the point before it (benches/tc.py): the trim codes from code 100000's solution at 27 C, and each point of a curve from the one 5 K or 10 K nearer 27 C. A seed holds only the named nets away from 0 V (about 80): ngspice's .nodeset costs each iteration time in proportion to the nodes it holds, 48 ms an iteration with the whole solution against about 1 ms without a .nodeset. The seeded run must converge in Newton alone, without source stepping or the transient fallback; where it does not, the point starts afresh as before and the rest of its branch follows afresh. At tt, 33 of the 35 points with Ia and Ib on converged from their neighbour in 20 to 55 iterations.
+
+- The first point of a corner or sample came from ngspice's transient fallback, and there VREF was up to 10 uV off the operating point, because k1 of the start-up cell (between MK1 and MK2, held only by their leakage) and the open atest pin had not settled. Newton from that point's own solution settles it. Some points of the curves of the CI run of commit c423c8c carried the same error: at tt, 15 C stood 7.4 uV above its neighbours' line. The seeded curve at tt agrees with that run to 0.2 uV at 29 of 35 points; it differs by 7.4 uV at 15 C and by 2.1 uV at 25 C and -35 C, and the seeded points lie on a smooth path of k1 and atest.
+- With the settled points, the curve at tt counts 4 zeros instead of 2. The two new ones come from a step of 1.8 uV between 25 C and 27 C, where k1 moves fastest (0.47 V to 0.54 V), so they are the start-up cell's leakage and not the curvature cells' work.
+- Newton alone failed in some stretches of the hot end, even from that point's own solution: at tt from 95 C to 110 C, in mismatch sample 1 from 70 C to 125 C, and in the fast_hot curve with Ia and Ib off. Gmin stepping from the seed failed there as well; only source stepping found these points. The cause was not found. A seed extrapolated from the last two solutions was tried and failed where the plain neighbour converged.
+- tc at tt took 3.4 minutes with --keep and two other tc runs beside it (7 minutes in the CI run of c423c8c), fast_hot 7.2 minutes (8.4 with the old bench on the same machine and netlist), and mismatch sample 1 3.8 minutes (3.1 with the old bench), where the hot end needs source stepping at every point.
+
+Offset transient
+----------------
+The offset bench spent most of its 22 s a sample in the start-up after its enable edge at reltol 1e-6 (3200 time steps). At reltol 1e-5 and with vdd ramped over 5 us while pd is low, it takes 1460 steps and 10 s, and the figures of samples 1 and 2 at tt moved by less than 1e-6 mV and 1 uV.
+

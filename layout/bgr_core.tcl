@@ -290,8 +290,10 @@ proc npn {x y collector base track_c track_b} {
     box 0 0 0 0
     getcell npn13G2 child 0 0 parent [um $x] [um $y]
     if {$collector eq "vss"} {
-        # dummy: collector, base and emitter shorted
+        # dummy: collector and emitter shorted, base left open. With all three terminals on vss the
+        # kit's VBIC unit never converges in Newton, so no operating point could start from a guess.
         rect metal1 [expr {$x - 0.35}] [expr {$y + 0.77}] [expr {$x + 0.35}] [expr {$y + 1.01}]
+        return
     }
     if {$collector eq $base} {
         rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]

@@ -13,6 +13,10 @@ R1_UNITS = 6
 R2_UNITS = 44
 RA_UNITS = 7
 RB_UNITS = 43
+# npn array of the layout: 8 rows of 14 active units inside a ring of dummies
+ARRAY_ROWS = 8
+ARRAY_COLUMNS = 14
+DUMMY_UNITS = (ARRAY_ROWS + 2) * (ARRAY_COLUMNS + 2) - Q1_UNITS - Q2_UNITS - Q3_UNITS
 
 # rppd units, w = 1 um
 CORE_UNIT = "w=1e-6 l=7.2e-6"
@@ -31,13 +35,22 @@ def array(prefix, count, collector, base, comment):
              comment if index == 0 else None) for index in range(count)]
 
 
+def dummies(count):
+    """The ring of dummy units round the array: collector and emitter on vss, each base open. With all three
+    terminals on vss the kit's VBIC unit never converges in Newton, so every operating point of the macro
+    went through source stepping, whatever its initial guess."""
+    return [("npn", f"QD_{index + 1}", "Nx=1 selft=0", ["vss", None, "vss", "vss"],
+             f"QD: {count} dummy units of the array's ring, base open" if index == 0 else None)
+            for index in range(count)]
+
+
 def core():
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("opin", "vref"), ("opin", "vbe"), ("iopin", "x"),
              ("iopin", "y"), ("iopin", "q2"), ("iopin", "vg"), ("iopin", "vgo"), ("iopin", "vcp"),
              ("iopin", "r2a"), ("iopin", "r2b"), ("ipin", "pd"), ("ipin", "pd_b"), ("iopin", "o1")]
     notes = [
         "Every npn13G2 and rppd unit is its own instance, because the kit draws mismatch once an instance and Nx does not average it.",
-        "The layout adds a ring of dummy npn13G2 units and dummy rppd units at the row ends, all tied to vss.",
+        "The layout adds dummy rppd units at the row ends, tied to vss.",
     ]
     n, p = "nmos", "pmos"
 
@@ -52,7 +65,8 @@ def core():
 
     bipolars = (array("Q1", Q1_UNITS, "x", "x", f"Q1: {Q1_UNITS} units, selft=0 (0.05 K at 3.5 uW)")
                 + array("Q2", Q2_UNITS, "q2", "q2", f"Q2: {Q2_UNITS} units, 1:8")
-                + array("Q3", Q3_UNITS, "r2b", "vbe", f"Q3: {Q3_UNITS} units of the VBE multiplier"))
+                + array("Q3", Q3_UNITS, "r2b", "vbe", f"Q3: {Q3_UNITS} units of the VBE multiplier")
+                + dummies(DUMMY_UNITS))
 
     resistors = (chain("R1", R1_UNITS, "y", "q2", CORE_UNIT, "R1: I_PTAT from NF VT ln 8")
                  + chain("R2", R2_UNITS, "vref", "r2a", CORE_UNIT, "R2 fixed part, same unit as R1")

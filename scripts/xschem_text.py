@@ -30,7 +30,7 @@ def symbol(kind, name, params):
 
 def emit(title, generator, notes, ports, sections, columns=4):
     """Schematic text. A section is (heading or None, devices); a device is
-    (kind, name, params, nets, comment or None)."""
+    (kind, name, params, nets, comment or None), and a net of None leaves its pin open."""
     lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     lines.append(f"T {{{title}}} -400 -420 0 0 0.4 0.4 {{}}")
     lines.append(f"T {{Written by {generator}. Change the script and run it again.}} -400 -460 0 0 0.2 0.2 {{}}")
@@ -59,7 +59,11 @@ def emit(title, generator, notes, ports, sections, columns=4):
             for (pin, dx, dy), net in zip(PINS[kind], nets):
                 label += 1
                 flip = 0 if dx < 0 else 1
-                lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
+                if net is None:
+                    # an open pin: xschem's no-connect marker names its net and skips the undriven check
+                    lines.append(f"C {{noconn.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label}}}")
+                else:
+                    lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
             if comment:
                 lines.append(f"T {{{comment}}} {x + 50} {y - 20} 0 0 0.2 0.2 {{}}")
         rows = (len(devices) + columns - 1) // columns

@@ -238,3 +238,39 @@ def test_failed_simulation_prints_nothing(tmp_path):
     done = run_script(tmp_path, mos="mos_none")
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# Seeds from a neighbouring solution
+
+def test_open_bases_are_the_dummies():
+    assert tc.open_bases((CASES / "tc_open_bases.spice").read_text()) == {"well_1", "well_2"}
+
+
+def seed_bench(tmp_path, netlist="tc_open_bases.spice"):
+    bench = tc.Bench.__new__(tc.Bench)
+    bench.folder, bench.open_bases = tmp_path, tc.open_bases((CASES / netlist).read_text())
+    return bench
+
+
+def test_seed_holds_named_nets(tmp_path):
+    target = tmp_path / "point.nodeset"
+    seed_bench(tmp_path).write_seed(CASES / "tc_seed_op.raw", target)
+    # no net that the extraction named, no net near 0 V, no internal node, open base or current
+    assert target.read_text().splitlines() == [".nodeset v(vdd)=3.3", ".nodeset v(vref)=1.1964959"]
+    assert tc.Bench.seed_of(27.0, target) == (27.0, target)
+
+
+def test_short_operating_point_fails(tmp_path):
+    with pytest.raises(tc.MeasurementError):
+        seed_bench(tmp_path).write_seed(CASES / "tc_seed_short.raw", tmp_path / "point.nodeset")
+    assert tc.Bench.seed_of(27.0, tmp_path / "point.nodeset") is None
+
+
+@pytest.mark.parametrize("note, fallback", [
+    ("Note: Starting source stepping", True),
+    ("Warning: source stepping failed\nNote: Transient op started", True),
+    ("Note: Starting dynamic gmin stepping", True),
+    ("Note: No compatibility mode selected!", False),
+])
+def test_newton_only_notes(note, fallback):
+    assert bool(tc.FALLBACK_NOTE.search(note)) == fallback

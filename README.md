@@ -39,7 +39,7 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 
 ![bgr_core as drawn](doc/bgr_core_layout.png)
 
-`make layout` draws bgr_core from `layout/bgr_core.tcl` into build/layout/bgr_core.gds (60485 um2). The npn units form a 10 by 16 array with a ring of dummies, Q1's 12 units in its centre, Q3's 4 units at the corners of the active units and Q2 around them. R1 and R2, Ra and Rb, and RL and Rz are rows of one rppd unit each with dummies at both ends, and the input pair is a cross-coupled quad. `make extract` writes the netlist that the macro's benches simulate. The picture is written by `layout/picture.py` (`make doc/bgr_core_layout.png`).
+`make layout` draws bgr_core from `layout/bgr_core.tcl` into build/layout/bgr_core.gds (60485 um2). The npn units form a 10 by 16 array with a ring of dummies (collector and emitter on vss, base open; see the design notes, "Newton and the dummy npn units"), Q1's 12 units in its centre, Q3's 4 units at the corners of the active units and Q2 around them. R1 and R2, Ra and Rb, and RL and Rz are rows of one rppd unit each with dummies at both ends, and the input pair is a cross-coupled quad. `make extract` writes the netlist that the macro's benches simulate. The picture is written by `layout/picture.py` (`make doc/bgr_core_layout.png`).
 
 ## Pins
 

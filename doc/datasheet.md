@@ -99,6 +99,6 @@ The curves are drawn by scripts/plot_datasheet.py (`make datasheet-plots SIM=fol
 
 ## Layout
 
-bgr_core is drawn in Magic from layout/bgr_core.tcl (60485 um2). The npn units form a common-centroid array with a ring of dummies, R1 and R2 are interdigitated rppd units with dummies at both ends, and the op-amp input pair is a cross-coupled quad. The other blocks are not drawn yet.
+bgr_core is drawn in Magic from layout/bgr_core.tcl (60485 um2). The npn units form a common-centroid array with a ring of dummies whose bases are open, R1 and R2 are interdigitated rppd units with dummies at both ends, and the op-amp input pair is a cross-coupled quad. The other blocks are not drawn yet.
 
 ![bgr_core](bgr_core_layout.png)
