@@ -53,9 +53,7 @@ SEED_NODE = re.compile(r"^v\(([^()#]+)\)$")
 # 80 nets 7 ms), and a net at 0 V starts there anyway. Nets that the extraction or xschem
 # named, the pieces of a wire and the taps of a resistor chain, follow their neighbours.
 SEED_MIN_V = 0.01
-# Newton from a seed stops once its steps fall below reltol; 1e-6 holds that to about 1 uV of
-# VREF, for a few more of its 20 to 55 iterations
-SEEDED_OPTIONS = "reltol=1e-6 vntol=1e-9"
+HALVED_FROM = 5.0
 AUTO_NET = re.compile(r"^(net_?\d|well_)")
 SETTLED_V = 10e-6
 RUNNING_V = 0.5
@@ -185,6 +183,70 @@ def spiceinit_lines():
     return ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {model}" for model in models)]
 
 
+def chain(temperatures, seed, solve):
+    """Single points outward from the trim temperature in both directions, each from the solution
+    of the point before it; solve(temperature, seed) gives (value or None, solution, whether
+    Newton alone converged). Once Newton alone has failed, the rest of the branch starts afresh:
+    in mismatch sample 1 at tt it failed from 70 C to 125 C, even from each point's own solution,
+    and a failed attempt took 2 s to 30 s. (A seed extrapolated from the last two solutions of a
+    branch was tried at tt: Newton failed from it at 100 C, where it converged from the solution
+    at 95 C.) Returns the values and the solutions by temperature."""
+    start = min(temperatures, key=lambda t: abs(t - TRIM_TEMP))
+    upward = sorted(t for t in temperatures if t >= start)
+    downward = sorted((t for t in temperatures if t < start), reverse=True)
+    values, solved = {}, {}
+    for branch in (upward, downward):
+        guess = solved.get(start, seed)
+        for temperature in branch:
+            value, solution, newton = solve(temperature, guess)
+            if value is None:
+                continue
+            values[temperature] = value
+            if solution is not None:
+                guess = solution if newton else None
+                solved[temperature] = solution
+    return values, solved
+
+
+def halved(newton, temperature, seed):
+    """newton(label, temperature, seed) at temperature, and where it fails from a seed at least
+    HALVED_FROM away, once more through the temperature halfway. In the model's core bench at
+    fast_hot, Newton failed from the neighbour 10 K away at most points but converged from the
+    point's own solution."""
+    value, solution = newton("", temperature, seed)
+    if value is not None or abs(temperature - seed[0]) < HALVED_FROM:
+        return value, solution
+    middle = (temperature + seed[0]) / 2
+    _, between = newton(f"_via_{middle:g}C".replace("-", "m"), middle, seed)
+    if between is None:
+        return None, None
+    return newton("", temperature, between)
+
+
+def write_seed(raw, target, open_nets):
+    """A .nodeset file of the named nets away from 0 V in an ASCII operating-point file. The
+    dummies' open bases (open_nets) are left out: held by a .nodeset, an open base brings back
+    the dummy's failure in Newton that opening it removed."""
+    lines = raw.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split("\t")[2] for index in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(line.split("\t")[-1]) for line in lines[start:start + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasurementError(f"{raw} is not an operating point ngspice wrote: {error}") from error
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{raw} holds {len(values)} finite values for {count} variables")
+    nodes = [(match.group(1), value) for match, value in
+             ((SEED_NODE.match(name), value) for name, value in zip(names, values))
+             if match and match.group(1).rsplit(".", 1)[-1] not in open_nets]
+    named = [f".nodeset v({node})={value:.12g}" for node, value in nodes
+             if abs(value) >= SEED_MIN_V and not AUTO_NET.match(node.rsplit(".", 1)[-1])]
+    if not named:
+        raise MeasurementError(f"{raw} holds no node voltage")
+    target.write_text("\n".join(named) + "\n")
+
+
 def open_bases(netlist):
     """Nets of a netlist that only an npn13G2 base and capacitors touch, in any subcircuit."""
     statements, bases, touched = [], set(), {}
@@ -256,29 +318,13 @@ class Bench:
         return table[:, 0], table[:, 1]
 
     def chained_points(self, name, code, comp_off, temperatures, seed):
-        """Seeded single points, outward from the trim temperature in both directions, each from
-        the solution of the point before it. (A seed extrapolated from the last two solutions of
-        a branch was tried at tt: Newton failed from it at 100 C, where it converged from the
-        solution at 95 C.)"""
-        start = min(temperatures, key=lambda t: abs(t - TRIM_TEMP))
-        upward = sorted(t for t in temperatures if t >= start)
-        downward = sorted((t for t in temperatures if t < start), reverse=True)
-        values, last = {}, {}
-        for branch in (upward, downward):
-            guess = last.get(start, seed)
-            for temperature in branch:
-                label = f"{name}_{temperature:g}C".replace("-", "m")
-                value, solution, newton = self.solve_point(label, code, comp_off, temperature, guess)
-                if value is None:
-                    continue
-                values[temperature] = value
-                if solution is not None:
-                    # Once Newton alone has failed, the rest of the branch starts afresh: in mismatch
-                    # sample 1 at tt it failed from 70 C to 125 C, even from each point's own
-                    # solution, and a failed attempt took 2 s to 30 s
-                    guess = solution if newton else None
-                    last[temperature] = solution
-                    self.solutions[(code, bool(comp_off), temperature)] = solution
+        """Seeded single points, outward from the trim temperature (see chain)."""
+        def solve(temperature, guess):
+            label = f"{name}_{temperature:g}C".replace("-", "m")
+            return self.solve_point(label, code, comp_off, temperature, guess)
+
+        values, solved = chain(temperatures, seed, solve)
+        self.solutions |= {(code, bool(comp_off), temperature): solution for temperature, solution in solved.items()}
         return values
 
     def solve_point(self, name, code, comp_off, temperature, seed):
@@ -291,7 +337,8 @@ class Bench:
         again from that point's own solution.
         """
         if seed is not None:
-            value, solution = self.newton_from(name, code, comp_off, temperature, seed)
+            value, solution = halved(lambda label, at, guess: self.newton_from(f"{name}{label}", code, comp_off,
+                                                                              at, guess), temperature, seed)
             if value is not None:
                 return value, solution, True
         fresh = self.folder / f"{name}_fresh.nodeset"
@@ -314,7 +361,7 @@ class Bench:
     def newton_from(self, name, code, comp_off, temperature, seed):
         """Newton alone from seed's named nets: VREF and the solution, or None where it fails."""
         solution = self.folder / f"{name}.nodeset"
-        values = self.solve_points(name, code, comp_off, [temperature], "op", False, SEEDED_OPTIONS,
+        values = self.solve_points(name, code, comp_off, [temperature], "op", False, "",
                                    seed=seed[1], save=solution, newton_only=True)
         if temperature in values and self.seed_of(temperature, solution) is not None:
             return values[temperature], self.seed_of(temperature, solution)
@@ -326,27 +373,7 @@ class Bench:
         return (temperature, solution) if solution.is_file() else None
 
     def write_seed(self, raw, target):
-        """A .nodeset file of the named nets away from 0 V in an ASCII operating-point file. The
-        dummies' open bases are left out: held by a .nodeset, an open base brings back the
-        dummy's failure in Newton that opening it removed."""
-        lines = raw.read_text(errors="replace").splitlines()
-        try:
-            count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-            names = [lines[lines.index("Variables:") + 1 + index].split("\t")[2] for index in range(count)]
-            start = lines.index("Values:") + 1
-            values = [float(line.split("\t")[-1]) for line in lines[start:start + count]]
-        except (StopIteration, ValueError, IndexError) as error:
-            raise MeasurementError(f"{raw} is not an operating point ngspice wrote: {error}") from error
-        if len(values) != count or not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{raw} holds {len(values)} finite values for {count} variables")
-        nodes = [(match.group(1), value) for match, value in
-                 ((SEED_NODE.match(name), value) for name, value in zip(names, values))
-                 if match and match.group(1).rsplit(".", 1)[-1] not in self.open_bases]
-        named = [f".nodeset v({node})={value:.12g}" for node, value in nodes
-                 if abs(value) >= SEED_MIN_V and not AUTO_NET.match(node.rsplit(".", 1)[-1])]
-        if not named:
-            raise MeasurementError(f"{raw} holds no node voltage")
-        target.write_text("\n".join(named) + "\n")
+        write_seed(raw, target, self.open_bases)
 
     def solve_points(self, name, code, comp_off, temperatures, mode, guess, options, seed=None, save=None,
                      newton_only=False):
@@ -358,7 +385,9 @@ class Bench:
             f'.include "{self.top}"',
             f'.include "{FIXTURE}"',
             f".param {bits} comp_off={int(comp_off)} start_level={int(mode == 'op')}",
-            f".options reltol=1e-5 vntol=1e-8 abstol=1e-12 {options}",
+            ".options reltol=1e-5 vntol=1e-8 abstol=1e-12",
+            # on a line of its own: of two values on one .options line, ngspice keeps the first
+            f".options {options}" if options else "",
             NODESET if guess else "",
             f'.include "{seed}"' if seed is not None else "",
             ".control",

@@ -213,9 +213,14 @@ tc now starts each point's Newton from the solution of the point before it (benc
 - The first point of a corner or sample came from ngspice's transient fallback, and there VREF was up to 10 uV off the operating point, because k1 of the start-up cell (between MK1 and MK2, held only by their leakage) and the open atest pin had not settled. Newton from that point's own solution settles it. Some points of the curves of the CI run of commit c423c8c carried the same error: at tt, 15 C stood 7.4 uV above its neighbours' line. The seeded curve at tt agrees with that run to 0.2 uV at 29 of 35 points; it differs by 7.4 uV at 15 C and by 2.1 uV at 25 C and -35 C, and the seeded points lie on a smooth path of k1 and atest.
 - With the settled points, the curve at tt counts 4 zeros instead of 2. The two new ones come from a step of 1.8 uV between 25 C and 27 C, where k1 moves fastest (0.47 V to 0.54 V), so they are the start-up cell's leakage and not the curvature cells' work.
 - Newton alone failed in some stretches of the hot end, even from that point's own solution: at tt from 95 C to 110 C, in mismatch sample 1 from 70 C to 125 C, and in the fast_hot curve with Ia and Ib off. Gmin stepping from the seed failed there as well; only source stepping found these points. The cause was not found. A seed extrapolated from the last two solutions was tried and failed where the plain neighbour converged.
+- The model's core bench (its 10 K grid) solves its points the same way. There Newton failed from the neighbour 10 K away at most points of fast_hot but converged from each point's own solution, so a failed step is tried once more through the temperature halfway before the point starts afresh.
 - tc at tt took 3.4 minutes with --keep and two other tc runs beside it (7 minutes in the CI run of c423c8c), fast_hot 7.2 minutes (8.4 with the old bench on the same machine and netlist), and mismatch sample 1 3.8 minutes (3.1 with the old bench), where the hot end needs source stepping at every point.
 
 Offset transient
 ----------------
 The offset bench spent most of its 22 s a sample in the start-up after its enable edge at reltol 1e-6 (3200 time steps). At reltol 1e-5 and with vdd ramped over 5 us while pd is low, it takes 1460 steps and 10 s, and the figures of samples 1 and 2 at tt moved by less than 1e-6 mV and 1 uV.
+
+Options after the first on one .options line
+---------------------------------------------
+ngspice keeps the first value of an option that one .options line gives twice, and a later .options line overrides an earlier one. tc wrote the options of its power-up retry (Gear, reltol 1e-6, vntol 1e-9, abstol 1e-13) after its own reltol 1e-5, vntol 1e-8 and abstol 1e-12 on one line, and the model bench wrote them on a line before its solver's line, so both retries ran at the bench's tolerances with only Gear taking effect. The retries now write their options on a line of their own after the bench's (checked with ngspice's option listing in a scratch deck). The first cut of the seeded points in tc carried reltol 1e-6 the same way, without effect, and it was dropped: the seeded curves above are at reltol 1e-5.
 
