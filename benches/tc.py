@@ -313,8 +313,8 @@ class Bench:
             raise MeasurementError(f"no operating point of {name} at {', '.join(f'{t:g}' for t in missing)} C "
                                    f"in {len(POINT_ATTEMPTS)} attempts, see {self.folder}")
         table = np.array([[t, values[t]] for t in temperatures])
-        if self.keep:
-            np.savetxt(self.folder / f"{name}.txt", table, fmt="%.10g", header="temperature vref")
+        # the curve stays in the run folder for the datasheet's plots
+        np.savetxt(self.folder / f"{name}.txt", table, fmt="%.10g", header="temperature vref")
         return table[:, 0], table[:, 1]
 
     def chained_points(self, name, code, comp_off, temperatures, seed):

@@ -54,21 +54,16 @@ def save(figure, name):
     print(f"plot_datasheet: wrote {path.relative_to(ROOT)}")
 
 
-def curve_from_logs(folder, mode):
-    """VREF(T) of the trimmed code from the point logs that tc leaves in its run folder."""
-    logs = sorted(folder.glob(f"tc_points_*_comp_{mode}_*.log"))
-    if not logs:
-        sys.exit(f"plot_datasheet: no tc point logs with the compensation {mode} in {folder}")
-    values, current = {}, None
-    for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            point, value = tc.POINT.match(line.strip()), tc.VALUE.match(line.strip())
-            if point:
-                current = float(point.group(1))
-            elif value and current is not None:
-                values.setdefault(current, float(value.group(1)))
-    temperatures = np.array(sorted(values))
-    return temperatures, np.array([values[t] for t in temperatures])
+def curve_from_table(folder, mode):
+    """VREF(T) of the trimmed code from the curve table that tc writes in its run folder."""
+    tables = sorted(folder.glob(f"tc_points_*_comp_{mode}.txt"))
+    if len(tables) != 1:
+        sys.exit(f"plot_datasheet: {len(tables)} tc curve tables with the compensation {mode} in {folder}, "
+                 "not one")
+    table = np.loadtxt(tables[0], ndmin=2)
+    if table.shape[1] != 2 or len(table) < 2:
+        sys.exit(f"plot_datasheet: {tables[0]} is not a curve of temperature and VREF")
+    return table[:, 0], table[:, 1]
 
 
 def vref_corners():
@@ -78,7 +73,7 @@ def vref_corners():
         if not runs:
             sys.exit(f"plot_datasheet: no tc run at {corner} under {SIM}")
         for mode, style in (("on", "-"), ("off", ":")):
-            temperatures, vref = curve_from_logs(runs[0], mode)
+            temperatures, vref = curve_from_table(runs[0], mode)
             box = tc.box_ppm(temperatures, vref)
             axis.plot(temperatures, vref * 1e3, style, label=f"{corner}, Ia and Ib {mode}, {box:.1f} ppm/C")
     axis.set_xlabel("temperature (C)")
