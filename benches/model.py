@@ -271,8 +271,6 @@ class Blocks:
                 raise MeasurementError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(tc.spiceinit_lines()) + "\n")
-        # the dummies' open bases, which a seed leaves out
-        self.open_bases = tc.open_bases(self.netlist.read_text(errors="replace"))
 
     def run(self, name, lines, allow_errors=False):
         deck = self.folder / f"{name}.sp"
@@ -293,16 +291,15 @@ class Blocks:
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{fixture}"',
                 *extra, SOLVER]
 
-    # Core among its neighbours. The points are solved as tc solves its curves, each from the
-    # solution of its neighbour (tc.chain); a point left without a value is retried from a
-    # power-up transient.
+    # Core among its neighbours
     def core(self, temperatures):
-        values, _ = tc.chain([float(t) for t in temperatures], None, self.core_point)
-        for attempt, (mode, guess, options) in enumerate(tc.POINT_ATTEMPTS[1:], start=2):
+        values = {}
+        for attempt, (mode, guess, options) in enumerate(tc.POINT_ATTEMPTS, start=1):
             missing = [t for t in temperatures if t not in values]
             if not missing:
                 break
-            progress(f"retrying {len(missing)} operating points of the core bench with a power-up transient")
+            if attempt > 1:
+                progress(f"retrying {len(missing)} operating points of the core bench with a power-up transient")
             values |= self.core_points(f"core_{attempt}", missing, mode, guess, options)
         missing = [t for t in temperatures if t not in values]
         if missing:
@@ -310,50 +307,18 @@ class Blocks:
                                    f"see {self.folder}")
         return values
 
-    def core_point(self, temperature, seed):
-        """One point of the core bench as tc.Bench.solve_point solves one: its values (or None),
-        its solution, and whether Newton alone converged where it was tried."""
-        label = f"core_{temperature:g}C".replace("-", "m")
-        if seed is not None:
-            values, solution = tc.halved(lambda suffix, at, guess: self.core_newton(f"{label}{suffix}", at, guess),
-                                         temperature, seed)
-            if values is not None:
-                return values, solution, True
-        fresh = self.folder / f"{label}_fresh.nodeset"
-        values = self.core_points(f"{label}_fresh", [temperature], "op", True, "", save=fresh)
-        if temperature not in values:
-            return None, None, False
-        if not fresh.is_file():
-            return values[temperature], None, False
-        settled, solution = self.core_newton(f"{label}_settled", temperature, (temperature, fresh))
-        if settled is not None:
-            return settled, solution, True
-        return values[temperature], (temperature, fresh), False
-
-    def core_newton(self, name, temperature, seed):
-        """Newton alone from seed's named nets: the point's values and solution, or None."""
-        solution = self.folder / f"{name}.nodeset"
-        values = self.core_points(name, [temperature], "op", False, "", seed=seed[1], save=solution,
-                                  newton_only=True)
-        if temperature in values and solution.is_file():
-            return values[temperature], (temperature, solution)
-        return None, None
-
-    def core_points(self, name, temperatures, mode, guess, options, seed=None, save=None, newton_only=False):
+    def core_points(self, name, temperatures, mode, guess, options):
         lines = self.deck_head("model core bench, code 100000, Ia and Ib steered off, single points", CORE_FIXTURE,
                                [f".param start_level={int(mode == 'op')} unit_v={UNIT_V:g}"])
-        # after the solver's line, which would otherwise override them
-        lines += [f".options {options}" if options else "", NODESET if guess else "",
-                  f'.include "{seed}"' if seed is not None else "", ".control"]
+        # the retry's options after the solver's line, which would otherwise override them
+        lines += [f".options {options}" if options else "", NODESET if guess else "", ".control"]
         names = " ".join(CORE_VALUES)
-        raw = save.with_suffix(".raw") if save is not None else None
         for temperature in temperatures:
-            optran = (tc.OPTRAN_NEWTON if newton_only else tc.OPTRAN) if mode == "op" else ""
-            lines += ["reset", optran, f"option temp={temperature:g}", f'echo "point {temperature:g}"']
+            lines += ["reset", tc.OPTRAN if mode == "op" else "", f"option temp={temperature:g}",
+                      f'echo "point {temperature:g}"']
             # Take no off-state solution, as tc does
             if mode == "op":
-                keep = ["set filetype=ascii", f"write {raw.name} all"] if raw is not None else []
-                lines += ["op", *keep, *(f"let {key} = {expression}" for key, expression in CORE_VALUES.items()),
+                lines += ["op", *(f"let {key} = {expression}" for key, expression in CORE_VALUES.items()),
                           f"if core_vref gt {tc.RUNNING_V:g}", f"print {names}", "end"]
             else:
                 lines += ["tran 20n 40u 0 50n uic", "let end_s = time[length(time) - 1]",
@@ -364,15 +329,7 @@ class Blocks:
             lines += ["destroy all"]
         lines += [".endc", ".end"]
         text = self.run(name, lines, allow_errors=True)
-        values = parse_values(text, temperatures, CORE_VALUES, self.folder / f"{name}.log")
-        if newton_only and tc.FALLBACK_NOTE.search((self.folder / f"{name}.err").read_text(errors="replace")):
-            values = {}
-        if save is not None:
-            save.unlink(missing_ok=True)
-            if values and raw.is_file():
-                tc.write_seed(raw, save, self.open_bases)
-            raw.unlink(missing_ok=True)
-        return values
+        return parse_values(text, temperatures, CORE_VALUES, self.folder / f"{name}.log")
 
     # The noise run leaves out the ramped transient fallback (tc.OPTRAN). At tt it found the
     # same operating point as ngspice's default fallback, but 195 uVrms against 163 uVrms, and an

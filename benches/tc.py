@@ -185,10 +185,10 @@ def spiceinit_lines():
 
 def chain(temperatures, seed, solve):
     """Single points outward from the trim temperature in both directions, each from the solution
-    of the point before it; solve(temperature, seed) gives (value or None, solution, whether
-    Newton alone converged). Once Newton alone has failed, the rest of the branch starts afresh:
-    in mismatch sample 1 at tt it failed from 70 C to 125 C, even from each point's own solution,
-    and a failed attempt took 2 s to 30 s. (A seed extrapolated from the last two solutions of a
+    of the point before it; solve(temperature, seed, settle) gives (value or None, solution,
+    whether Newton alone converged). Once Newton alone has failed, the rest of the branch starts
+    afresh and is not settled: in mismatch sample 1 at tt it failed from 70 C to 125 C, even from
+    each point's own solution, and a failed attempt took 2 s to 30 s. (A seed extrapolated from the last two solutions of a
     branch was tried at tt: Newton failed from it at 100 C, where it converged from the solution
     at 95 C.) Returns the values and the solutions by temperature."""
     start = min(temperatures, key=lambda t: abs(t - TRIM_TEMP))
@@ -196,14 +196,15 @@ def chain(temperatures, seed, solve):
     downward = sorted((t for t in temperatures if t < start), reverse=True)
     values, solved = {}, {}
     for branch in (upward, downward):
-        guess = solved.get(start, seed)
+        guess, settle = solved.get(start, seed), True
         for temperature in branch:
-            value, solution, newton = solve(temperature, guess)
+            value, solution, newton = solve(temperature, guess, settle)
             if value is None:
                 continue
             values[temperature] = value
             if solution is not None:
                 guess = solution if newton else None
+                settle = settle and newton
                 solved[temperature] = solution
     return values, solved
 
@@ -319,22 +320,22 @@ class Bench:
 
     def chained_points(self, name, code, comp_off, temperatures, seed):
         """Seeded single points, outward from the trim temperature (see chain)."""
-        def solve(temperature, guess):
+        def solve(temperature, guess, settle):
             label = f"{name}_{temperature:g}C".replace("-", "m")
-            return self.solve_point(label, code, comp_off, temperature, guess)
+            return self.solve_point(label, code, comp_off, temperature, guess, settle)
 
         values, solved = chain(temperatures, seed, solve)
         self.solutions |= {(code, bool(comp_off), temperature): solution for temperature, solution in solved.items()}
         return values
 
-    def solve_point(self, name, code, comp_off, temperature, seed):
+    def solve_point(self, name, code, comp_off, temperature, seed, settle=True):
         """One operating point, from seed's solution where given: its VREF (or None), its solution,
         and whether Newton alone converged where it was tried.
 
         A solution is (temperature, .nodeset file of its named nets). From a seed, Newton starts
         from those nets and must converge without ngspice's fallbacks. Where it does not, or without
         a seed, the point starts from NODESET with the fallbacks, and Newton alone then starts
-        again from that point's own solution.
+        again from that point's own solution (unless settle is false).
         """
         if seed is not None:
             value, solution = halved(lambda label, at, guess: self.newton_from(f"{name}{label}", code, comp_off,
@@ -346,8 +347,8 @@ class Bench:
         if temperature not in values:
             return None, None, False
         first = self.seed_of(temperature, fresh)
-        if first is None:
-            return values[temperature], None, False
+        if first is None or not settle:
+            return values[temperature], first, False
         # A point from ngspice's transient fallback left VREF up to 10 uV off its operating point
         # (k1 of the start-up cell and atest had not settled), and one from source stepping up to
         # 12 uV off the line of its seeded neighbours (the model bench's macro curve at fast_hot,
