@@ -41,7 +41,9 @@ save i(vvdd) i(vvdd_lv) v(vref)
 echo supply: transient with enable at 1 us and power-down at 45 us
 * A 1 ns first step at each breakpoint: with 10 ns the step at the enable edge failed at tt,
 * 125 C, 3.0 V (timestep too small at node r of the start-up cell).
-tran 1n 100u 0 20n uic
+* Steps of at most 100 ns: with 20 ns the supply and power-down currents at tt and at four
+* crossings moved by less than 0.01%, in half the time
+tran 1n 100u 0 100n uic
 
 * Average the currents over settled windows
 * The windows are 20 us and 35 us long to average out about 1 nA of solver noise in the supply current.
