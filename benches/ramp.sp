@@ -40,9 +40,7 @@ save v(vref) v(vdd)
 * A VREF that is already in the band when the ramp ends settles in 0 us.
 * Each ramp has its own measure names, so a failed measure cannot reuse the other ramp's value.
 echo ramp: vdd from 0 V in 1 ms
-* Steps of at most 1 us: with 200 ns the figures at tt -40 C 3.0 V, slow_cold 125 C 3.6 V and
-* fast_hot -40 C 3.6 V were the same, and vdd at the entry into the band moved by 24 uV at most
-tran 100n 1.04m 0 1u uic
+tran 100n 1.04m 0 200n uic
 meas tran vref_slow_v find v(vref) at=1.04m
 let band = abs(v(vref) - vref_slow_v) - 1e-3 * vref_slow_v
 meas tran enter_slow_s when band=0 fall=last > /dev/null
