@@ -213,8 +213,8 @@ tc now starts each point's Newton from the solution of the point before it (benc
 - The first point of a corner or sample came from ngspice's transient fallback, and there VREF was up to 10 uV off the operating point, because k1 of the start-up cell (between MK1 and MK2, held only by their leakage) and the open atest pin had not settled. Newton from that point's own solution settles it. Some points of the curves of the CI run of commit c423c8c carried the same error: at tt, 15 C stood 7.4 uV above its neighbours' line. The seeded curve at tt agrees with that run to 0.2 uV at 29 of 35 points; it differs by 7.4 uV at 15 C and by 2.1 uV at 25 C and -35 C, and the seeded points lie on a smooth path of k1 and atest.
 - With the settled points, the curve at tt counts 4 zeros instead of 2. The two new ones come from a step of 1.8 uV between 25 C and 27 C, where k1 moves fastest (0.47 V to 0.54 V), so they are the start-up cell's leakage and not the curvature cells' work.
 - Newton alone failed in some stretches of the hot end, even from that point's own solution: at tt from 95 C to 110 C, in mismatch sample 1 from 70 C to 125 C, and in the fast_hot curve with Ia and Ib off. Gmin stepping from the seed failed there as well; only source stepping found these points. The cause was not found. A seed extrapolated from the last two solutions was tried and failed where the plain neighbour converged.
-- The model's core bench (its 10 K grid) solves its points the same way. There Newton failed from the neighbour 10 K away at most points of fast_hot but converged from each point's own solution, so a failed step is tried once more through the temperature halfway before the point starts afresh.
-- tc at tt took 3.4 minutes with --keep and two other tc runs beside it (7 minutes in the CI run of c423c8c), fast_hot 7.2 minutes (8.4 with the old bench on the same machine and netlist), and mismatch sample 1 3.8 minutes (3.1 with the old bench), where the hot end needs source stepping at every point.
+- A failed step is tried once more through the temperature halfway before the point starts afresh, and once Newton has failed in a branch its fresh points are not settled. The model's core bench was given the same chain (commit a9bba7e): its points at fast_hot failed from the neighbour 10 K away but converged from their own solutions, and with the planted R3 fault Newton failed everywhere, so the faults' model runs took 347 s against 273 s. The core bench went back to its single run of fresh points; the model's macro curve uses tc's chain.
+- In the CI run of commit 38f798b, the tc runs of the three corners and 20 samples took 1977 s together (the sum of each run's length) against 4321 s in that of commit fabad8a, and the spec rows 601 s against 1115 s. The runs of benches/tc.py outside signoff quoted in this section used the header and netlist of a signoff run folder and are not kept in doc/runs.
 
 Offset transient
 ----------------
@@ -223,4 +223,8 @@ The offset bench spent most of its 22 s a sample in the start-up after its enabl
 Options after the first on one .options line
 ---------------------------------------------
 ngspice keeps the first value of an option that one .options line gives twice, and a later .options line overrides an earlier one. tc wrote the options of its power-up retry (Gear, reltol 1e-6, vntol 1e-9, abstol 1e-13) after its own reltol 1e-5, vntol 1e-8 and abstol 1e-12 on one line, and the model bench wrote them on a line before its solver's line, so both retries ran at the bench's tolerances with only Gear taking effect. The retries now write their options on a line of their own after the bench's (checked with ngspice's option listing in a scratch deck). The first cut of the seeded points in tc carried reltol 1e-6 the same way, without effect, and it was dropped: the seeded curves above are at reltol 1e-5.
+
+Longer time steps in the supply and ramp benches
+------------------------------------------------
+The supply bench now takes time steps of at most 100 ns instead of 20 ns: at tt and at four crossings (tt 125 C 3.0 V, slow_cold -40 C 3.6 V, fast_hot -40 C 3.0 V and 125 C 3.6 V) its supply and power-down currents and VREF moved by less than 0.01%, in half the time. The slow ramp of the ramp bench was tried with steps of at most 1 us instead of 200 ns; its figures at three crossings did not move, but in the CI run of commit b3e0c4f three of its twelve crossings stopped at 0.2 ms on a time step too small at node n of the injector (3.3 MOhm), so it went back to 200 ns.
 

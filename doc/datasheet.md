@@ -20,30 +20,30 @@ Tie pd low to run the macro. VREF is valid within 10 us of the falling edge of p
 
 ## Electrical characteristics
 
-The figures come from one `signoff run signoff/bandgap.toml` by `.ci/run` on a clean clone (commit c423c8c). The corners are tt (3.3 V, 27 C), slow_cold (ss MOS, wcs passives and HBT, 3.0 V, -40 C) and fast_hot (ff MOS, bcs passives and HBT, 3.6 V, 125 C), and crossings are -40 C and 125 C at 3.0 V and 3.6 V at each corner. Every figure is from transistors with bgr_core extracted from its layout and the other blocks from their schematics, except those marked model. Min and max are over the corners, and over the crossings where a crossing is named.
+The figures come from one `signoff run signoff/bandgap.toml` by `.ci/run` on a clean clone (commit 38f798b). The corners are tt (3.3 V, 27 C), slow_cold (ss MOS, wcs passives and HBT, 3.0 V, -40 C) and fast_hot (ff MOS, bcs passives and HBT, 3.6 V, 125 C), and crossings are -40 C and 125 C at 3.0 V and 3.6 V at each corner. Every figure is from transistors with bgr_core extracted from its layout and the other blocks from their schematics, except those marked model. Min and max are over the corners, and over the crossings where a crossing is named.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | VREF, trimmed | 27 C, code closest to the target | | 1.1965 | | V |
 | VREF, code 100000 | corners | 1.1908 | 1.1965 | 1.2017 | V |
 | Box coefficient after trim | -40 C to 125 C, corners | 1.35 | 2.46 | 4.45 | ppm/C |
-| Box coefficient after trim | tt, 20 mismatch samples | 0.61 | | 28.8 | ppm/C |
+| Box coefficient after trim | tt, 20 mismatch samples | 1.79 | | 28.9 | ppm/C |
 | Box coefficient with Ia and Ib off | corners, same codes | 9.6 | 9.6 | 10.8 | ppm/C |
 | Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 4.32 | 5.16 | 6.26 | us |
 | Start-up from a 1 us supply ramp | pd low, corners and crossings | 4.08 | | 6.03 | us |
-| Start-up from a dead core | supply up, pd low, corners and crossings | 4.88 | 5.59 | 7.52 | us |
+| Start-up from a dead core | supply up, pd low, corners and crossings | 4.88 | 5.63 | 7.52 | us |
 | PSRR at 10 kHz | corners and crossings | 44.0 | 47.7 | 53.2 | dB |
 | Supply current, enabled | tt | | 30.0 | | uA |
 | Supply current, enabled | corners and crossings | 21.8 | | 43.1 | uA |
 | Supply current, power-down | 125 C, corners | | | 0.0087 | uA |
-| Output noise, 10 Hz to 100 kHz | estimated from .noise, corners | 139 | 178 | 179 | uVrms |
-| Loop phase margin | 5 pF on VREF, corners | 47.9 | 58.0 | 62.6 | deg |
+| Output noise, 10 Hz to 100 kHz | estimated from .noise, corners | 139 | 160 | 179 | uVrms |
+| Loop phase margin | 5 pF on VREF, corners | 47.9 | 56.7 | 62.6 | deg |
 | Op-amp offset, sigma | tt, 100 samples (300 samples: 0.524) | | 0.482 | | mV |
-| VREF before trim, sigma | tt, 100 samples (300 samples: 8.59) | | 8.82 | | mV |
-| Trim code | corners; 20 mismatch samples | 27; 6 | 32 | 41; 57 | |
+| VREF before trim, sigma | tt, 100 samples (300 samples: 8.59) | | 8.71 | | mV |
+| Trim code | corners; 20 mismatch samples | 27; 16 | 32 | 41; 61 | |
 | Model against transistors, VREF(T) | code 100000, corners (model) | 0.033 | | 0.034 | mV |
 
-The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt). Over 300 samples the op-amp offset is 0.524 mV sigma, above the 0.5 mV to which the specification sizes the input pair. The phase margin is with 5 pF on VREF and no DC load.
+The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt), run before the dummy npn units' bases were opened, which changed the mismatch draws of the npn units but not those of the MOS. Over 300 samples the op-amp offset is 0.524 mV sigma, above the 0.5 mV to which the specification sizes the input pair. The phase margin is with 5 pF on VREF and no DC load.
 
 ## Trim
 
