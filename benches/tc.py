@@ -188,9 +188,9 @@ def chain(temperatures, seed, solve):
     of the point before it; solve(temperature, seed, settle) gives (value or None, solution,
     whether Newton alone converged). Once Newton alone has failed, the rest of the branch starts
     afresh and is not settled: in mismatch sample 1 at tt it failed from 70 C to 125 C, even from
-    each point's own solution, and a failed attempt took 2 s to 30 s. (A seed extrapolated from the last two solutions of a
-    branch was tried at tt: Newton failed from it at 100 C, where it converged from the solution
-    at 95 C.) Returns the values and the solutions by temperature."""
+    each point's own solution, and a failed attempt took 2 s to 30 s. (A seed extrapolated from
+    the last two solutions of a branch was tried at tt: Newton failed from it at 100 C, where it
+    converged from the solution at 95 C.) Returns the values and the solutions by temperature."""
     start = min(temperatures, key=lambda t: abs(t - TRIM_TEMP))
     upward = sorted(t for t in temperatures if t >= start)
     downward = sorted((t for t in temperatures if t < start), reverse=True)
@@ -212,8 +212,8 @@ def chain(temperatures, seed, solve):
 def halved(newton, temperature, seed):
     """newton(label, temperature, seed) at temperature, and where it fails from a seed at least
     HALVED_FROM away, once more through the temperature halfway. In the model's core bench at
-    fast_hot, Newton failed from the neighbour 10 K away at most points but converged from the
-    point's own solution."""
+    fast_hot (given this chain in commit a9bba7e and then taken back), Newton failed from the
+    neighbour 10 K away at most points but converged from the point's own solution."""
     value, solution = newton("", temperature, seed)
     if value is not None or abs(temperature - seed[0]) < HALVED_FROM:
         return value, solution
