@@ -204,7 +204,7 @@ Newton and the dummy npn units
 ------------------------------
 A single npn13G2 unit with collector, base and emitter on vss (selft=0, alone in a deck) took 666 iterations and source stepping to its operating point, at default tolerances as well as at the project's. The same unit with any one terminal left open converged in 6 to 28 iterations, and a unit with its terminals on a node held by 1 Ohm or by a source did not. Removing the parameters of the kit's VBIC model one at a time (a copy of the model in a scratch deck, not in the project) showed that dropping any of rci, vo or hrcf, the quasi-saturation of the collector, lets Newton converge. The 48 dummy units of the array's ring, all on vss, therefore made every operating point of the macro fall through Newton: from the exact solution of the external nodes as a .nodeset, Newton failed, source stepping took about 1000 iterations (2.5 s), and where that failed the transient fallback took about 7000 (11 s to 20 s). Without the dummies, the same .nodeset converged in 15 iterations.
 
-The dummies now keep collector and emitter on vss and leave the base open (layout/bgr_core.tcl no longer draws the base strap of a dummy; the schematic, written by scripts/schematic_core.py, has the 48 units QD_1 to QD_48 with their bases on xschem's no-connect marker, and LVS matches). An open base sits between two junctions at zero bias and carries no current; the figures of tc at tt and fast_hot on the old netlist and on the new one agree to 0.03% in the box coefficient and to 1 uV in VREF at the trim point (benches/tc.py of commit 7381cd2 run on the new extraction). The change moved the extraction's order of the npn instances, so the kit draws a different mismatch for each unit, and a mismatch sample of the same seed is not the same sample as before; the MOS and resistor draws are unchanged. A .nodeset on an open base brings the failure back, so the tc bench leaves those nets out of its seeds.
+The dummies now keep collector and emitter on vss and leave the base open (layout/bgr_core.tcl no longer draws the base strap of a dummy; the schematic, written by scripts/schematic_core.py, has the 48 units QD_1 to QD_48 with their bases on xschem's no-connect marker, and LVS matches). An open base sits between two junctions at zero bias and carries no current. The tc bench of commit 7381cd2, run on the new extraction at fast_hot, gave 4.44553 ppm/C and VREF 1.196246 V at the trim point, as in the CI run of commit fabad8a on the old one (4.44553 ppm/C, 1.196246 V); at tt the new bench gives 2.4641 ppm/C against 2.4649 ppm/C. The change moved the extraction's order of the npn instances, so the kit draws a different mismatch for each unit, and a mismatch sample of the same seed is not the same sample as before; the MOS and resistor draws are unchanged. A .nodeset on an open base brings the failure back, so the tc bench leaves those nets out of its seeds.
 
 Curves from a neighbouring solution
 -----------------------------------
