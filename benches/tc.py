@@ -296,8 +296,8 @@ class Bench:
         """VREF from a separate operating point at each temperature, retried where one fails.
 
         The points are solved outward from the trim temperature, each from the solution of the
-        point before it (the first from seed, a solution file, or from the few nodes of NODESET
-        without one). Points left without a value go through the attempts of POINT_ATTEMPTS.
+        point before it (the first from seed, a (temperature, .nodeset file) solution, or from the
+        few nodes of NODESET without one). Points left without a value go through the attempts of POINT_ATTEMPTS.
         """
         temperatures = [float(value) for value in temperatures]
         # the chain's runs take the place of the first attempt, each with its own guess
@@ -364,17 +364,15 @@ class Bench:
         solution = self.folder / f"{name}.nodeset"
         values = self.solve_points(name, code, comp_off, [temperature], "op", False, "",
                                    seed=seed[1], save=solution, newton_only=True)
-        if temperature in values and self.seed_of(temperature, solution) is not None:
-            return values[temperature], self.seed_of(temperature, solution)
+        seed = self.seed_of(temperature, solution)
+        if temperature in values and seed is not None:
+            return values[temperature], seed
         return None, None
 
     @staticmethod
     def seed_of(temperature, solution):
         """(temperature, solution's .nodeset file), or None if it was not written."""
         return (temperature, solution) if solution.is_file() else None
-
-    def write_seed(self, raw, target):
-        write_seed(raw, target, self.open_bases)
 
     def solve_points(self, name, code, comp_off, temperatures, mode, guess, options, seed=None, save=None,
                      newton_only=False):
@@ -435,7 +433,7 @@ class Bench:
             raw = save.with_suffix(".raw")
             save.unlink(missing_ok=True)
             if values and raw.is_file():
-                self.write_seed(raw, save)
+                write_seed(raw, save, self.open_bases)
             raw.unlink(missing_ok=True)
         if not self.keep:
             deck.unlink()

@@ -254,8 +254,28 @@ def test_garbled_spectrum_and_raw_fail(tmp_path):
         bench.read_spectrum(CASES / "model_spectrum_garbled.txt")
     with pytest.raises(tc.MeasurementError):
         bench.read_spectrum(tmp_path / "missing.txt")
+    # a noise run in ngspice's ASCII raw layout, written here by hand and cut short
+    short = tmp_path / "noise_short.raw"
+    short.write_text(
+        'Date: none\n'
+        'Plotname: Noise Spectral Density Curves\n'
+        'Flags: real\n'
+        'No. Variables: 3\n'
+        'No. Points: 2\n'
+        'Variables:\n'
+        '\t0\tfrequency\tfrequency grid=3\n'
+        '\t1\tinoise_spectrum\tvoltage-density\n'
+        '\t2\tonoise_spectrum\tvoltage-density\n'
+        'Values:\n'
+        ' 0\t1.000000000000000e+01\n'
+        '\t7.020917993736599e-02\n'
+        '\t8.747572590000000e-06\n'
+        '\n'
+        ' 1\t1.258925411794167e+01\n'
+        '\t6.5e-02\n'
+    )
     with pytest.raises(tc.MeasurementError):
-        bench.read_raw(CASES / "model_noise_short.raw")
+        bench.read_raw(short)
 
 
 def test_core_without_output_current_fails():

@@ -246,23 +246,62 @@ def test_open_bases_are_the_dummies():
     assert tc.open_bases((CASES / "tc_open_bases.spice").read_text()) == {"well_1", "well_2"}
 
 
-def seed_bench(tmp_path, netlist="tc_open_bases.spice"):
-    bench = tc.Bench.__new__(tc.Bench)
-    bench.folder, bench.open_bases = tmp_path, tc.open_bases((CASES / netlist).read_text())
-    return bench
+# An operating point in ngspice's ASCII raw layout, written here by hand, and one cut short after its variables
+SEED_OP = (
+    'Date: Fri Dec 25 12:00:00  2026\n'
+    'Plotname: Operating Point\n'
+    'Flags: real\n'
+    'No. Variables: 9\n'
+    'No. Points: 1\n'
+    'Variables:\n'
+    '\t0\tv(vdd)\tvoltage\n'
+    '\t1\tv(vref)\tvoltage\n'
+    '\t2\tv(xdut.xmacro.xcore.net_9_32_n10_81)\tvoltage\n'
+    '\t3\tv(xdut.xmacro.xcore.well_1)\tvoltage\n'
+    '\t4\tv(xdut.xmacro.xstartup.k)\tvoltage\n'
+    '\t5\tv(n.xdut.xmacro.xcore.x0.nr1#i1)\tvoltage\n'
+    '\t6\tv(xdut.xmacro.xcore.x9.s1)\tvoltage\n'
+    '\t7\tv(pd)\tvoltage\n'
+    '\t8\ti(vvdd)\tcurrent\n'
+    'Values:\n'
+    ' 0\t3.3\n'
+    '\t1.1964959\n'
+    '\t0.0955\n'
+    '\t0.0003\n'
+    '\t2.6e-12\n'
+    '\t1.2\n'
+    '\t2.5e-141\n'
+    '\t0\n'
+    '\t-3.0e-05\n'
+)
+SEED_SHORT = (
+    'Plotname: Operating Point\n'
+    'Flags: real\n'
+    'No. Variables: 3\n'
+    'No. Points: 1\n'
+    'Variables:\n'
+    '\t0\tv(vdd)\tvoltage\n'
+    '\t1\tv(vref)\tvoltage\n'
+    '\t2\ti(vvdd)\tcurrent\n'
+    'Values:\n'
+    ' 0\t3.3\n'
+)
 
 
 def test_seed_holds_named_nets(tmp_path):
-    target = tmp_path / "point.nodeset"
-    seed_bench(tmp_path).write_seed(CASES / "tc_seed_op.raw", target)
+    raw, target = tmp_path / "point.raw", tmp_path / "point.nodeset"
+    raw.write_text(SEED_OP)
+    tc.write_seed(raw, target, tc.open_bases((CASES / "tc_open_bases.spice").read_text()))
     # no net that the extraction named, no net near 0 V, no internal node, open base or current
     assert target.read_text().splitlines() == [".nodeset v(vdd)=3.3", ".nodeset v(vref)=1.1964959"]
     assert tc.Bench.seed_of(27.0, target) == (27.0, target)
 
 
 def test_short_operating_point_fails(tmp_path):
+    raw = tmp_path / "point.raw"
+    raw.write_text(SEED_SHORT)
     with pytest.raises(tc.MeasurementError):
-        seed_bench(tmp_path).write_seed(CASES / "tc_seed_short.raw", tmp_path / "point.nodeset")
+        tc.write_seed(raw, tmp_path / "point.nodeset", {"well_1"})
     assert tc.Bench.seed_of(27.0, tmp_path / "point.nodeset") is None
 
 
