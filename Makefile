@@ -63,11 +63,11 @@ test: netlist
 	python3 -m pytest -v tests
 
 # the macro at the typical corner: trimmed VREF, box coefficient and the whole-macro bench
-tt: netlist
+tt: netlist layout extract
 	signoff sim $(CONFIG) tc --corner tt --samples 0
 	signoff sim $(CONFIG) macro --corner tt
 
-signoff: netlist
+signoff: netlist layout extract
 	signoff run $(CONFIG)
 
 # leaf testbenches at the three corners
@@ -80,7 +80,7 @@ units: netlist
 	done
 
 # ladder switches: tt with the code forced either side of mid range, results in doc/runs
-r7: netlist
+r7: netlist layout extract
 	signoff sim $(CONFIG) tc --corner tt --samples 0 > /dev/null
 	@mkdir -p doc/runs
 	@{ echo "# written by make r7: tc at tt (bgr_core extracted, other leaves schematic), code forced to 31 and to 32"; \
@@ -107,13 +107,13 @@ offset300: netlist layout extract
 
 # trimmed box coefficient at tt with one block's mismatch at a time, results in doc/runs
 F3_SAMPLES := 10
-f3: netlist extract
+f3: netlist layout extract
 	python3 scripts/f3_attribution.py $(F3_SAMPLES) doc/runs/f3_attribution.txt
 
 # model at tt: trimmed box over mismatch draws beside tc's 20 samples, and output noise, results in doc/runs
 MODEL_BLOCK_SAMPLES := 10
 MODEL_DRAWS := 1000
-model-records: netlist extract
+model-records: netlist layout extract
 	python3 scripts/model_records.py $(MODEL_BLOCK_SAMPLES) $(MODEL_DRAWS) doc/runs/model_records.txt
 
 clean:

@@ -85,6 +85,10 @@ The datasheet, doc/datasheet.md, gives these figures as a user would read them, 
 
 ## Use on a fresh machine
 
+Install the Python packages that the benches and the model use:
+
+    python3 -m pip install -r requirements.txt
+
 Run the macro at the typical corner, printing the trimmed VREF, its box coefficient and the whole-macro bench:
 
     make tt
