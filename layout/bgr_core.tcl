@@ -1,4 +1,8 @@
 # Layout of bgr_core
+#
+# Two tiers round one routing channel (layout/lib.tcl): the MOS of the mirror and the op-amp face the channel
+# from above, the npn array, the resistor rows and their precision wiring from below. Every size below is read
+# by the drawing, so a change of any of them moves the wiring with it.
 
 # Take the unit counts from scripts/schematic_core.py
 set Q1_UNITS 12
@@ -11,311 +15,156 @@ set RB_UNITS 43
 set RL_UNITS 23
 set RZ_UNITS 7
 
-# Arrange the active npn units 8 by 14 with Q1 as 2 rows in the centre, plus a ring of dummies
-set ARRAY_ROWS 8
-set ARRAY_COLUMNS 14
-set Q1_ROWS 2
+# Arrange the active npn units 7 by 16 with Q1 as 3 rows of 4 in the centre, plus a ring of dummies
+set ARRAY_ROWS 7
+set ARRAY_COLUMNS 16
+set Q1_ROWS 3
 
 # Size the rppd units, w and l in um
 set CORE_UNIT {1 7.2}     ;# R1 and R2: one unit, so their ratio tracks
 set DIVIDER_UNIT {1 50}   ;# Ra and Rb: 1.5 uA of the output leg in little area
 set LOAD_UNIT {0.5 50}    ;# RL and Rz: 590k and 180k in few squares of area
 
+# Chains of 0.5 um units in the op-amp's resistor row, left to right: name, first net, last net, units.
+# One more chain (a degeneration resistor, say) is one more line here and its units in the schematic.
+set LOAD_CHAINS [list \
+    [list RL vgo rl $RL_UNITS] \
+    [list RZ cz o1 $RZ_UNITS] \
+]
+
 # Size the Miller capacitor, a square side in um
 set CAP_SIDE 30           ;# about 1.35 pF, as in the schematic
 
-# List the MOS as name, kind, w, l, drain, gate, source; the body is the group's
-proc device {group args} { lappend ::$group $args }
+# Size the MOS, w and l in um, as in the schematic
+set MP {24 6}             ;# MP1, MP2, MP3: each two halves in parallel, placed A B C C B A
+set MC {8 1}              ;# MC1, MC2, MC3: each two halves in parallel, placed A B C C B A
+set MPT {9.6 6}           ;# tail source, 0.4 of a leg
+set MCT {3.2 1}           ;# tail cascode
+set MPNB {4.8 6}          ;# bias of nb
+set MPNC {4.8 6}          ;# bias of ncas
+set MPV {1 8}             ;# vcp diode
+set PAIR {72 4.5}         ;# MPA and MPB: a side of the cross-coupled quad, each PAIR_FINGERS fingers
+set PAIR_FINGERS 4        ;# even: the drains sit between the sources
+set LOAD {2 8}            ;# MPLA, MPLB: each two halves in parallel, A B B A between dummies
+set SINK {10 30}          ;# MNSA, MNSB: each two halves in parallel, A B B A between dummies
+set FOLD {4 1}            ;# MNCA, MNCB
+set MPS_SIZE {8 8}        ;# second stage
+set MNB_SIZE {5 30}       ;# nb diode
+set MNV_SIZE {5 30}       ;# vcp sink
+set MNNC_SIZE {1 24}      ;# ncas diode
+set SWITCH {1 0.5}        ;# MD1 to MD10 and MRL
 
-device MIRROR_PMOS MD2 p 1 0.5 vcp pd_b vdd     ;# small: only leakage paths in power-down
-device MIRROR_PMOS MPV p 1 8 vcp vcp vdd        ;# 1/8 at 1 uA: vcp 1.45 V below vdd
-device MIRROR_PMOS MPNB p 4.8 6 nb vg vdd       ;# 0.2 of a leg unit, 1 uA
-device MIRROR_PMOS MP1 p 24 6 m1 vg vdd         ;# 144 um2 for 0.25% current sigma
-device MIRROR_PMOS MP2 p 24 6 m2 vg vdd         ;# matched to MP1, beside it
-device MIRROR_PMOS MP3 p 24 6 m3 vg vdd         ;# output leg, matched to MP1
-device MIRROR_PMOS MPT p 9.6 6 mt vg vdd        ;# tail, 0.4 of a leg unit, 2 uA
-device MIRROR_PMOS MPNC p 4.8 6 ncas vg vdd     ;# as MPNB
-device MIRROR_PMOS MC1 p 8 1 x vcp m1           ;# 8/1 cascode holds m1 against x, y and vref
-device MIRROR_PMOS MC2 p 8 1 y vcp m2           ;# as MC1
-device MIRROR_PMOS MC3 p 8 1 vref vcp m3        ;# as MC1
-device MIRROR_PMOS MCT p 3.2 1 tail vcp mt      ;# tail cascode, 0.4 of MC1
-
-# Keep the op-amp's power-down switches beside its load, so that the o1, da and vgo tracks stay short.
-# o1's capacitance forms a pole with Rz that costs phase margin.
-device LOAD_PMOS MD4 p 1 0.5 da pd_b vdd        ;# as MD2
-device LOAD_PMOS MPLA p 2 8 da da vdd           ;# 2/8 at 1 uA: low gm/Id, 0.13 mV at the input
-device LOAD_PMOS MPLB p 2 8 o1 da vdd           ;# matched to MPLA, beside it
-device LOAD_PMOS MPS p 8 8 vgo o1 vdd           ;# 4x MPLB: 4 uA at zero systematic offset
-device LOAD_PMOS MD3 p 1 0.5 o1 pd_b vdd        ;# as MD2
-device LOAD_PMOS MD1 p 1 0.5 vgo pd_b vdd       ;# as MD2
-
-device NMOS MNCA n 4 1 da ncas fa               ;# 4/1 fold cascode, low VGS
-device NMOS MNCB n 4 1 o1 ncas fb               ;# matched to MNCA, beside it
-device NMOS MNSA n 10 30 fa nb vss              ;# 10/30 sink: 300 um2, 0.2 mV at the input
-device NMOS MNSB n 10 30 fb nb vss              ;# matched to MNSA, beside it
-device NMOS MNB n 5 30 nb nb vss                ;# half of a sink
-device NMOS MNV n 5 30 vcp nb vss               ;# as MNB
-device NMOS MNNC n 1 24 ncas ncas vss           ;# 1/24 at 1 uA: ncas 1.36 V
-device NMOS MRL n 1 0.5 rl pd_b vss             ;# opens the load in power-down
-device NMOS MD5 n 1 0.5 nb pd vss               ;# small: only leakage paths in power-down
-device NMOS MD6 n 1 0.5 ncas pd vss             ;# as MD5
-device NMOS MD7 n 1 0.5 x pd vss                ;# as MD5, holds the diode tops low
-device NMOS MD8 n 1 0.5 q2 pd vss               ;# as MD7
-device NMOS MD9 n 1 0.5 fa pd vss               ;# as MD5, holds the folding nodes low
-device NMOS MD10 n 1 0.5 fb pd vss              ;# as MD9
-
-# Cross-couple the input pair, near row then far row: A B / B A
-set PAIR {72 4.5}         ;# w and l: W/L 16 for gm at 1 uA, still 648 um2 a side for 0.18 mV
-set PAIR_FINGERS 2        ;# 36 um fingers keep the quad as tall as before
-set QUAD {
-    {MPA_1 fa x} {MPB_1 fb y}
-    {MPB_2 fb y} {MPA_2 fa x}
-}
-
-# Give each net a track on Metal4, lowest first. The tracks beside o1 end where it begins, to keep
-# its coupling to vgo and da low.
-set NETS {vss vbe r2b q2 x y vref r2a rl cz vgo mt o1 tail da fa fb nb ncas m1 m2 m3 vcp vg pd pd_b vdd}
+# Routed nets that must not run in neighbouring tracks: their capacitance costs phase margin
+set SENSITIVE {o1 vgo da}
 set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1}
-set TRACK_PITCH 1.0
+set TRACK_PITCH 0.9
 set TRACK_WIDTH 0.4
+array set NET_WIDTH {r2b 1.2 vss 0.8 vdd 0.8}
 
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
+source [file join [file dirname [info script]] lib.tcl]
 
 # Place the kit's npn13G2 cell unchanged
 gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-load bgr_core -silent
 snap internal
 
-# Draw in um on the 5 nm grid
-proc grid {value} { return [expr {round($value * 200) / 200.0}] }
-proc um {value} { return "[grid $value]um" }
+proc size {pair {factor 1}} { return [list [expr {[lindex $pair 0] * $factor}] [lindex $pair 1]] }
+proc half {pair} { return [size $pair 0.5] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
+# ---------------------------------------------------------------- upper tier: MOS facing down
+
+load bgr_core_upper -silent
+set TIER upper
+frame 0 0 1
+puts "bgr_core: drawing the upper tier"
+
+# Mirror: the legs' sources and cascodes as two halves each, A B C C B A; bias and tail beside them
+set MIRROR_ROW [list [list MD2 p {*}$SWITCH vcp pd_b vdd] [list MPNB p {*}$MPNB nb vg vdd]]
+foreach leg {1 2 3 3 2 1} drain {m1 m2 m3 m3 m2 m1} suffix {a a a b b b} {
+    lappend MIRROR_ROW [list MP${leg}_$suffix p {*}[half $MP] $drain vg vdd]
 }
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+lappend MIRROR_ROW [list MPT p {*}$MPT mt vg vdd] [list MPNC p {*}$MPNC ncas vg vdd]
+foreach leg {1 2 3 3 2 1} drain {x y vref vref y x} source {m1 m2 m3 m3 m2 m1} suffix {a a a b b b} {
+    lappend MIRROR_ROW [list MC${leg}_$suffix p {*}[half $MC] $drain vcp $source]
 }
+lappend MIRROR_ROW [list MCT p {*}$MCT tail vcp mt]
+set x [mos_row $MIRROR_ROW 0.0 2.0 vdd]
 
-# Stack vias from metal lo to metal hi, with pads that meet the minimum area
-proc stack {x y lo hi} {
-    for {set level $lo} {$level < $hi} {incr level} {
-        square metal$level $x $y 0.2
-        square metal[expr {$level + 1}] $x $y 0.2
-        square via$level $x $y 0.1
-    }
-}
-
-proc track_y {net} {
-    global NETS TRACK_PITCH
-    set index [lsearch -exact $NETS $net]
-    if {$index < 0} { error "no track for net $net" }
-    return [expr {$index * $TRACK_PITCH}]
-}
-
-# Strap from above the channel: Metal3 down to the net's track
-proc strap_down {net x y lo} {
-    global taps
-    set ty [track_y $net]
-    if {$lo < 3} { stack $x $y $lo 3 }
-    rect metal3 [expr {$x - 0.15}] [expr {$y + 0.15}] [expr {$x + 0.15}] [expr {$ty - 0.15}]
-    square via3 $x $ty 0.1
-    lappend taps($net) $x
-}
-
-# Strap from below the channel: Metal5 up to the net's track
-proc strap_up {net x y lo} {
-    global taps
-    set ty [track_y $net]
-    if {$lo < 5} { stack $x $y $lo 5 }
-    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
-    square via4 $x $ty 0.1
-    lappend taps($net) $x
-}
-
-# Put a generated cell's centre at x y
-proc centre {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# hv MOS with its guard ring, gate contacts on both ends, w a finger
-proc mos {name kind w l x y {fingers 1}} {
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_${kind}mos $name w $w l $l nf $fingers m 1 guard 1
-    centre $name $x $y
-}
-
-# The kit's generator puts, from the device centre, the drain and source stripes at l/2 + 0.19 um,
-# the gate pads at w/2 + 0.22 um and the guard ring's outer edge at l/2 + 0.78 um and w/2 + 0.67 um.
-# Half widths of a MOS cell: NWell for PMOS, ThickGateOx for NMOS
-proc half_width {kind l} { return [expr {$l / 2.0 + ($kind eq "p" ? 1.47 : 1.12)}] }
-
-# Terminals of a MOS that faces the channel below: drain left, source right, gate on the lower bar.
-# Under 1 um of length the drain and source straps step out to clear the gate strap.
-proc mos_straps {kind w l x y drain gate source} {
-    set stripe [expr {$l / 2.0 + 0.19}]
-    set via_y [expr {$y - $w / 2.0 + 0.03 + 0.45}]
-    set step [expr {$l < 1 ? $stripe + 0.3 : $stripe}]
-    foreach {net side} [list $drain -1 $source 1] {
-        set xs [expr {$x + $side * $stripe}]
-        set xt [expr {$x + $side * $step}]
-        square via2 $xs $via_y 0.1
-        rect metal3 [expr {min($xs, $xt) - 0.15}] [expr {$via_y - 0.15}] [expr {max($xs, $xt) + 0.15}] [expr {$via_y + 0.15}]
-        strap_down $net $xt $via_y 3
-    }
-    set gate_y [expr {$y - $w / 2.0 - 0.22}]
-    # short gates: the kit's gate pads fall under the Metal2 area rule, so lengthen both outwards
-    if {$l < 1} {
-        set bar [expr {$l / 2.0 - 0.11}]
-        rect metal2 [expr {$x - $bar}] [expr {$gate_y - 0.45}] [expr {$x + $bar}] [expr {$gate_y + 0.145}]
-        rect metal2 [expr {$x - $bar}] [expr {$y + $w / 2.0 + 0.075}] [expr {$x + $bar}] [expr {$y + $w / 2.0 + 0.67}]
-    }
-    square via2 $x $gate_y 0.1
-    strap_down $gate $x $gate_y 3
-}
-
-# Terminals of a two-finger MOS that faces the channel below: source on the outer stripes, drain on the
-# shared middle one, both gate pads joined by a Metal2 bar under them. Each strap leaves at x plus
-# its offset in finger pitches (tails mirrored), so that the far row can pass between the near row's straps.
-proc finger_straps {w l x y drain gate source offsets} {
-    lassign $offsets source_dx drain_dx gate_dx
-    set pitch [expr {$l + 0.38}]
-    set via_y [expr {$y - $w / 2.0 + 0.48}]
-    foreach {net xs xt} [list \
-            $source [expr {$x - $pitch}] [expr {$x - $source_dx * $pitch}] \
-            $drain $x [expr {$x + $drain_dx * $pitch}] \
-            $source [expr {$x + $pitch}] [expr {$x + $source_dx * $pitch}]] {
-        square via2 $xs $via_y 0.1
-        rect metal3 [expr {min($xs, $xt) - 0.15}] [expr {$via_y - 0.15}] [expr {max($xs, $xt) + 0.15}] [expr {$via_y + 0.15}]
-        strap_down $net $xt $via_y 3
-    }
-    set bar_y [expr {$y - $w / 2.0 - 0.5}]
-    set bar_x [expr {$pitch - 0.3}]
-    rect metal2 [expr {$x - $bar_x}] [expr {$bar_y - 0.165}] [expr {$x + $bar_x}] [expr {$bar_y + 0.165}]
-    set xg [expr {$x + $gate_dx * $pitch}]
-    square via2 $xg $bar_y 0.1
-    strap_down $gate $xg $bar_y 3
-}
-
-# Row of MOS above the channel, outer ring edges on ring_y, rings joined by a Metal1 strip
-proc mos_row {devices x ring_y body} {
-    set first 1
-    foreach device $devices {
-        lassign $device name kind w l drain gate source
-        set half [half_width $kind $l]
-        if {!$first} { set x [expr {$x - ($kind eq "p" ? 1.0 : 0.0)}] }
-        set xc [expr {$x + $half}]
-        set yc [expr {$ring_y + $w / 2.0 + 0.67}]
-        mos $name $kind $w $l $xc $yc
-        mos_straps $kind $w $l $xc $yc $drain $gate $source
-        ring_stubs $xc $l $ring_y
-        if {$first} {
-            set start [expr {$xc - $l / 2.0 - 0.78}]
-            strap_down $body [expr {$xc - $l / 2.0 - 1.1}] [expr {$ring_y - 0.55}] 1
-            set first 0
-        }
-        set x [expr {$xc + $half}]
-        set stop [expr {$xc + $l / 2.0 + 0.78}]
-    }
-    rect metal1 [expr {$start - 0.6}] [expr {$ring_y - 0.8}] $stop [expr {$ring_y - 0.3}]
-    return $x
-}
-
-# Join a guard ring to the strip below it at its corners only: a wide ring side next to the gate pad breaks M1.e
-proc ring_stubs {xc l ring_y} {
-    foreach side {-1 1} {
-        set outer [expr {$xc + $side * ($l / 2.0 + 0.78)}]
-        rect metal1 $outer [expr {$ring_y - 0.8}] [expr {$outer - $side * 0.16}] [expr {$ring_y + 0.16}]
-    }
-}
-
-set channel_top [expr {([llength $NETS] - 1) * $TRACK_PITCH}]
-set upper_ring [expr {$channel_top + 2.0}]
-set lower_edge -2.0
-
-# Draw the mirror legs, bias legs and power-down switches
-puts "bgr_core: drawing the MOS row"
-set x 0.0
-set x [mos_row $MIRROR_PMOS $x $upper_ring vdd]
-
-# Draw the input quad in its own well on tail
-if {$PAIR_FINGERS != 2} { error "the quad's straps are laid out for two fingers a device" }
-set x [expr {$x + 2.0}]
-lassign $PAIR pair_w pair_l
-set finger_w [expr {$pair_w / double($PAIR_FINGERS)}]
-# span from the outer edge of the first gate to that of the last, which places the stripes and ring as one gate would
-set span [expr {$PAIR_FINGERS * ($pair_l + 0.38) - 0.38}]
-set half [half_width p $span]
-set height [expr {$finger_w + 2 * 1.36}]
-set near_y [expr {$upper_ring + $finger_w / 2.0 + 0.67}]
-set far_y [expr {$near_y + $height - 1.0}]
-set quad_start [expr {$x + $half - $span / 2.0 - 0.78}]
-foreach column {0 1} {
-    set xc [expr {$x + $half + $column * (2 * $half - 1.0)}]
-    lassign [lindex $QUAD $column] name drain gate
-    mos $name p $finger_w $pair_l $xc $near_y $PAIR_FINGERS
-    finger_straps $finger_w $pair_l $xc $near_y $drain $gate tail {1 0 -0.5}
-    lassign [lindex $QUAD [expr {$column + 2}]] name drain gate
-    mos $name p $finger_w $pair_l $xc $far_y $PAIR_FINGERS
-    # far row: straps pass a quarter pitch from the near device's own straps
-    finger_straps $finger_w $pair_l $xc $far_y $drain $gate tail {0.75 0.25 -0.25}
-    ring_stubs $xc $span $upper_ring
-    ring_stubs $xc $span [expr {$far_y - $finger_w / 2.0 - 0.67}]
-}
-set x [expr {$xc + $half}]
-rect metal1 [expr {$quad_start - 0.6}] [expr {$upper_ring - 0.8}] [expr {$xc + $span / 2.0 + 0.78}] [expr {$upper_ring - 0.3}]
-strap_down tail [expr {$quad_start - 0.32}] [expr {$upper_ring - 0.55}] 1
-
-# Draw the folded-cascode load and the second stage
-set x [expr {$x + 2.0}]
-set x [mos_row $LOAD_PMOS $x $upper_ring vdd]
-
-# Draw the NMOS of the op-amp and the bias
+# Input quad: x and y sensed at Q1 and at R1 (routed nets x.s and y.s)
 set x [expr {$x + 2.5}]
-set x [mos_row $NMOS $x $upper_ring vss]
+lassign [quad $x 3.2 {*}$PAIR $PAIR_FINGERS {fa x.s} {fb y.s} tail vss] x quad_top
 
-# npn13G2 cell: pitch where the pSD of neighbours abuts, pads relative to the emitter centre
-set NPN_PITCH_X 6.7
-set NPN_PITCH_Y 7.11
-set NPN_TOP 3.78
-
-# One npn unit. Collector and base go to column tracks over Metal2 stubs, the emitter to its row line.
-proc npn {x y collector base track_c track_b} {
-    box 0 0 0 0
-    getcell npn13G2 child 0 0 parent [um $x] [um $y]
-    if {$collector eq "vss"} {
-        # dummy: collector and emitter shorted, base left open. With all three terminals on vss the
-        # kit's VBIC unit never converges in Newton, so no operating point could start from a guess.
-        rect metal1 [expr {$x - 0.35}] [expr {$y + 0.77}] [expr {$x + 0.35}] [expr {$y + 1.01}]
-        return
-    }
-    if {$collector eq $base} {
-        rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
-    }
-    if {$collector ne "vss"} {
-        rect metal1 [expr {$x - 0.2}] [expr {$y + 1.01}] [expr {$x + 0.2}] [expr {$y + 1.45}]
-        square via1 $x [expr {$y + 1.275}] 0.1
-        rect metal2 [expr {min($x, $track_c) - 0.2}] [expr {$y + 1.1}] [expr {max($x, $track_c) + 0.2}] [expr {$y + 1.45}]
-        square via2 $track_c [expr {$y + 1.275}] 0.1
-    }
-    if {$collector ne $base} {
-        set xb [expr {$x - 0.6}]
-        rect metal1 [expr {$xb - 0.2}] [expr {$y - 1.45}] [expr {$xb + 0.2}] [expr {$y - 1.02}]
-        square via1 $xb [expr {$y - 1.275}] 0.1
-        rect metal2 [expr {min($xb, $track_b) - 0.2}] [expr {$y - 1.45}] [expr {max($xb, $track_b) + 0.2}] [expr {$y - 1.1}]
-        square via2 $track_b [expr {$y - 1.275}] 0.1
-    }
+# Sinks of the fold: A B B A between dummies, stacked
+set x [expr {$x + 2.5}]
+set SINK_COLUMN {}
+foreach name {dummy_s1 MNSA_a MNSB_a MNSB_b MNSA_b dummy_s2} drain {vss fa fb fb fa vss} {
+    lappend SINK_COLUMN [list $name {*}[half $SINK] $drain nb vss]
 }
+lassign [column_buses $SINK_COLUMN n 0 vss] buses left right
+lassign [mos_column $SINK_COLUMN n [expr {$x - $left}] 2.0 vss] left right sink_top
+set x $right
 
-# Common-centroid npn array: Q1 in the centre, Q3 at the corners of the active units, Q2 around, dummies outside
-proc npn_array {x0 top} {
+# Loads of the fold with the vcp diode: A B B A between dummies, stacked
+set x [expr {$x + 2.5}]
+set LOAD_COLUMN [list [list MPV {*}$MPV vcp vcp vdd]]
+foreach name {dummy_l1 MPLA_a MPLB_a MPLB_b MPLA_b dummy_l2} drain {vdd da o1 o1 da vdd} {
+    lappend LOAD_COLUMN [list $name {*}[half $LOAD] $drain da vdd]
+}
+lassign [column_buses $LOAD_COLUMN p 0 vdd] buses left right
+lassign [mos_column $LOAD_COLUMN p [expr {$x - $left}] 2.0 vdd] left right load_top
+set x $right
+
+# Fold cascodes and the switches to vss; then the second stage and its switches, the capacitor above both
+set x [expr {$x + 2.5}]
+set cap_left $x
+set NMOS_ROW [list [list MNCA n {*}$FOLD da ncas fa] [list MNCB n {*}$FOLD o1 ncas fb] \
+    [list MRL n {*}$SWITCH rl pd_b vss]]
+foreach name {MD5 MD6 MD7 MD8 MD9 MD10} drain {nb ncas x q2 fa fb} {
+    lappend NMOS_ROW [list $name n {*}$SWITCH $drain pd vss]
+}
+set x [mos_row $NMOS_ROW $x 2.0 vss]
+set x [expr {$x + 2.5}]
+set SECOND_ROW [list [list MPS p {*}$MPS_SIZE vgo o1 vdd] [list MD1 p {*}$SWITCH vgo pd_b vdd] \
+    [list MD3 p {*}$SWITCH o1 pd_b vdd] [list MD4 p {*}$SWITCH da pd_b vdd]]
+set x [mos_row $SECOND_ROW $x 2.0 vdd]
+set rows_top [expr {2.0 + 0.67 * 2 + max([lindex $FOLD 0], [lindex $MPS_SIZE 0])}]
+
+# Miller capacitor: bottom plate (Metal5) to cz, top plate (TopMetal1) to vgo over an island of Metal5, both
+# down to the pin line on Metal5 where no strap of the rows below passes
+set cap_half [expr {$CAP_SIDE / 2.0}]
+set cap_y [expr {$rows_top + 3.6 + $cap_half + 0.6}]
+set cap_x [clear_offset [pin_xs up] [list [expr {-$cap_half + 5.0}] [expr {$cap_half - 5.0}]] \
+    [expr {$cap_left + $cap_half + 0.6}] 0.1 0.8]
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim CC w $CAP_SIDE l $CAP_SIDE
+centre CC $cap_x $cap_y
+strap cz [expr {$cap_x - $cap_half + 5.0}] [expr {$cap_y - $cap_half - 0.3}] 5 5
+set island_x [expr {$cap_x + $cap_half - 5.0}]
+set island_y [expr {$cap_y - $cap_half - 2.5}]
+rect metal6 [expr {$island_x - 0.82}] [expr {$island_y - 0.82}] [expr {$island_x + 0.82}] [expr {$cap_y - $cap_half + 1.0}]
+square metal5 $island_x $island_y 0.5
+square via5 $island_x $island_y 0.31
+strap vgo $island_x $island_y 5 5
+set upper_right [expr {max($x, $cap_x + $cap_half + 0.6)}]
+
+# ---------------------------------------------------------------- lower tier: facing up
+
+load bgr_core -silent
+set TIER lower
+frame 0 0 1
+puts "bgr_core: drawing the lower tier"
+
+# Buses over the npn array, from the channel down: net, y, width
+set BUSES {{x.s -0.9 0.4} {x -1.8 0.4} {vbe -2.7 0.4} {r2b -3.8 1.0} {q2 -5.6 2.0}}
+foreach bus $BUSES { lassign $bus net y w; set BUS_Y($net) $y; set BUS_W($net) $w }
+set ARRAY_TOP -7.4
+
+# Common-centroid npn array: Q1 in the centre, Q3 at the corners of the active units, Q2 around, dummies
+# outside, a substrate stripe at most every 4 rows. Each column's tracks rise on Metal3 to their bus.
+proc npn_array {x1 top} {
     global ARRAY_ROWS ARRAY_COLUMNS Q1_UNITS Q2_UNITS Q1_ROWS Q3_UNITS NPN_PITCH_X NPN_PITCH_Y NPN_TOP
+    global NPN_BOTTOM STRIPE_GAP BUS_Y BUS_W
     if {$Q3_UNITS != 4} { error "Q3 must have 4 units, one a corner" }
     if {$Q1_UNITS % $Q1_ROWS != 0} { error "Q1 must fill its $Q1_ROWS rows" }
     # Q2 takes every active slot left, so the array must hold exactly the three devices
@@ -327,8 +176,23 @@ proc npn_array {x0 top} {
     set q1_columns [expr {$Q1_UNITS / $Q1_ROWS}]
     set q1_row [expr {($rows - $Q1_ROWS) / 2}]
     set q1_column [expr {($columns - $q1_columns) / 2}]
-    set y0 [expr {$top - $NPN_TOP - ($rows - 1) * $NPN_PITCH_Y}]
+    set groups [expr {int(ceil($rows / 4.0))}]
+    set size [expr {int(ceil($rows / double($groups)))}]
+    set x0 [expr {$x1 + 1.2 + 3.35}]
+    set y [expr {$top - 1.2 - $NPN_TOP}]
+    set stripes {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set row_y($row) $y
+        set y [expr {$y - $NPN_PITCH_Y}]
+        if {($row + 1) % $size == 0 && $row + 1 < $rows} {
+            lappend stripes [expr {$row_y($row) - $NPN_BOTTOM - $STRIPE_GAP / 2.0}]
+            set y [expr {$y - $STRIPE_GAP}]
+        }
+    }
+    set bottom [expr {$row_y([expr {$rows - 1}]) - $NPN_BOTTOM - 1.2}]
+    set x2 [expr {$x0 + ($columns - 1) * $NPN_PITCH_X + 3.35 + 1.2}]
     set corners [list 1 [expr {$columns - 2}]]
+    unset -nocomplain spans
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$x0 + $column * $NPN_PITCH_X}]
         set left [expr {$x - 2.2}]
@@ -336,186 +200,200 @@ proc npn_array {x0 top} {
         set middle [expr {$x - 1.4}]
         unset -nocomplain lowest
         for {set row 0} {$row < $rows} {incr row} {
-            set y [expr {$y0 + $row * $NPN_PITCH_Y}]
+            set y $row_y($row)
             set edge [expr {$row == 0 || $row == $rows - 1 || $column == 0 || $column == $columns - 1}]
             set q1 [expr {$row >= $q1_row && $row < $q1_row + $Q1_ROWS && $column >= $q1_column && $column < $q1_column + $q1_columns}]
             set q3 [expr {($row == 1 || $row == $rows - 2) && $column in $corners}]
             if {$edge} {
                 npn $x $y vss vss 0 0
+                continue
             } elseif {$q3} {
                 npn $x $y r2b vbe $left $middle
-                foreach {net track} [list r2b $left vbe $middle] {
-                    if {![info exists lowest($net)]} { set lowest($net) [list $track $y] }
-                }
+                set lowest(r2b) [list $left $y 0.6]
+                set lowest(vbe) [list $middle $y 0.3]
             } elseif {$q1} {
-                npn $x $y x x $left 0
-                if {![info exists lowest(x)]} { set lowest(x) [list $left $y] }
+                # the collector's stub reaches the force track x and, on its way, the sense track x.s
+                npn $x $y x x $left 0 $middle
+                set lowest(x) [list $left $y 0.3]
+                set lowest(x.s) [list $middle $y 0.3]
             } else {
                 npn $x $y q2 q2 $right 0
-                if {![info exists lowest(q2)]} { set lowest(q2) [list $right $y] }
+                set lowest(q2) [list $right $y 0.6]
             }
         }
-        # column tracks on Metal3, then up to the channel
+        # column tracks on Metal3 up to their bus on Metal4
         foreach net [array names lowest] {
-            lassign $lowest($net) xt yt
-            rect metal3 [expr {$xt - 0.15}] [expr {$yt - 1.45}] [expr {$xt + 0.15}] [expr {$top + 0.6}]
-            strap_up $net $xt [expr {$top + 0.4}] 3
+            lassign $lowest($net) xt yt w
+            set by $BUS_Y($net)
+            rect metal3 [expr {$xt - $w / 2.0}] [expr {$yt - 1.45}] [expr {$xt + $w / 2.0}] [expr {$by + $BUS_W($net) / 2.0}]
+            if {$w > 0.5} {
+                stack_array $xt $by 1 [expr {$BUS_W($net) >= 2.0 ? 3 : 2}] 3 4
+            } else {
+                stack $xt $by 3 4
+            }
+            lappend spans($net) $xt
         }
     }
-    # emitter row lines, joined at both sides over the substrate ring
-    set x1 [expr {$x0 - 3.35 - 1.2}]
-    set x2 [expr {$x0 + ($columns - 1) * $NPN_PITCH_X + 3.35 + 1.2}]
-    set bottom [expr {$y0 - 3.33 - 1.2}]
-    tie_ring $x1 $bottom $x2 [expr {$top + 1.2}]
+    # emitter row lines on Metal2 and substrate stripes, joined at both sides over the substrate ring
+    tie_ring $x1 $bottom $x2 $top
+    foreach stripe $stripes { tie_stripe $x1 $x2 $stripe }
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$y0 + $row * $NPN_PITCH_Y}]
+        set y $row_y($row)
         rect metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
         square via1 $x1 $y 0.1
         square via1 $x2 $y 0.1
     }
     foreach x [list $x1 $x2] {
-        rect metal2 [expr {$x - 0.4}] [expr {$y0 - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.6}]
-        strap_up vss $x [expr {$top + 0.4}] 2
+        rect metal2 [expr {$x - 0.4}] [expr {$row_y([expr {$rows - 1}]) - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.4}]
+        riser vss $x $top 2
     }
-    return $x2
+    return [list $x2 [array get spans] $bottom]
 }
 
-# Substrate ring, contacted all round, centred on the given rectangle
-proc tie_ring {x1 y1 x2 y2} {
-    foreach {layer half} {ptap 0.3 ptapc 0.15 metal1 0.2} {
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+puts "bgr_core: drawing the npn array"
+lassign [npn_array 0.5 $ARRAY_TOP] array_right spans array_bottom
+array set SPAN $spans
+
+# Buses: each from its leftmost track to its riser right of the array (q2 on to R1's foot, further right)
+set x [expr {$array_right + 1.2}]
+foreach bus $BUSES {
+    lassign $bus net y w
+    set first [tcl::mathfunc::min {*}$SPAN($net)]
+    set RISER($net) $x
+    if {$net eq "q2"} {
+        riser q2 $x $y 4
+    } elseif {$net eq "r2b"} {
+        rect metal4 [expr {$first - 0.4}] [expr {$y - $w / 2.0}] [expr {$x + 0.5}] [expr {$y + $w / 2.0}]
+        riser r2b $x $y 4 0.8 2
+        set x [expr {$x + 0.5}]
+    } else {
+        rect metal4 [expr {$first - 0.2}] [expr {$y - $w / 2.0}] [expr {$x + 0.2}] [expr {$y + $w / 2.0}]
+        riser $net $x $y 4
     }
+    set x [expr {$x + 0.9}]
 }
+set q2_first [tcl::mathfunc::min {*}$SPAN(q2)]
 
-# Terminal of a resistor unit on one side: Metal1 from the head outwards, via point returned
-proc resistor_end {x pad_y side half} {
-    rect metal1 [expr {$x - $half}] [expr {$pad_y - $side * 0.08}] [expr {$x + $half}] [expr {$pad_y + $side * 0.45}]
-    return [expr {$pad_y + $side * 0.25}]
-}
-
-# Row of rppd units from one generated cell. pattern holds a chain letter a slot (D for a dummy on vss);
-# chains maps a letter to its first and last net. The majority chain hops on Metal2, the others on Metal3.
-proc resistor_row {name unit pattern chains x_left top} {
-    lassign $unit w l
-    set count [llength $pattern]
-    set pitch [expr {$w + 0.48}]
-    set half [expr {$w / 2.0 - 0.02}]
-    set xc [expr {$x_left + ($count - 1) * $pitch / 2.0 + $w / 2.0 + 0.44}]
-    set yc [expr {$top - $l / 2.0 - 0.61}]
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w $w l $l m 1 nx $count bar 0 guard 0 vias 0
-    centre $name $xc $yc
-    set pad(1) [expr {$yc + $l / 2.0 + 0.28}]
-    set pad(-1) [expr {$yc - $l / 2.0 - 0.28}]
-    set counts {}
-    foreach letter $pattern { dict incr counts $letter }
-    set majority [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
-    for {set slot 0} {$slot < $count} {incr slot} {
-        set x($slot) [expr {$xc + ($slot - ($count - 1) / 2.0) * $pitch}]
-        set letter [lindex $pattern $slot]
-        if {$letter eq "D"} {
-            set top_via [resistor_end $x($slot) $pad(1) 1 $half]
-            set bottom_via [resistor_end $x($slot) $pad(-1) -1 $half]
-            square via1 $x($slot) $top_via 0.1
-            square via1 $x($slot) $bottom_via 0.1
-            rect metal2 [expr {$x($slot) - 0.15}] [expr {$bottom_via - 0.15}] [expr {$x($slot) + 0.15}] [expr {$top_via + 0.15}]
-            strap_up vss $x($slot) $top_via 2
-        } else {
-            lappend slots($letter) $slot
+# R1 grouped between the halves of R2 in one row of the core unit, dummies at both ends. R2 joins its halves
+# over R1 on a Metal2 jumper; R1's foot goes down on via arrays to the q2 bus; y is forced and sensed at R1's
+# top head by two straps.
+puts "bgr_core: drawing the resistor rows"
+set x_b [expr {$x + 1.0}]
+set r2_left [expr {$R2_UNITS / 2}]
+set segments [list {D 1} [list B $r2_left] [list A $R1_UNITS] [list B [expr {$R2_UNITS - $r2_left}]] {D 1}]
+set chains [list [list vref r2a 1 {{1 +} {3 +}} {}] [list y q2 -1 {{2 +}} {}]]
+lassign [resistor_row RCORE $CORE_UNIT $segments $chains $x_b -2.4] core_right terminals core_bottom
+set y_done 0
+foreach terminal $terminals {
+    lassign $terminal net xt yt side kind
+    switch -- $net {
+        vss { riser vss $xt $yt 2 }
+        q2 {
+            # foot: via arrays to Metal4, Metal4 1 um wide to the q2 bus
+            stack_array $xt $yt 2 2 1 4
+            rect metal4 [expr {$xt - 0.5}] $yt [expr {$xt + 0.5}] $BUS_Y(q2)
+            lassign [list $BUS_Y(q2) $BUS_W(q2)] by bw
+            rect metal4 [expr {$q2_first - 0.4}] [expr {$by - $bw / 2.0}] [expr {$xt + 0.5}] [expr {$by + $bw / 2.0}]
         }
-    }
-    dict for {letter ends} $chains {
-        lassign $ends first last
-        set side 1
-        set previous ""
-        foreach slot $slots($letter) {
-            set entry [resistor_end $x($slot) $pad($side) $side $half]
-            if {$previous eq ""} {
-                strap_up $first $x($slot) $entry 1
-            } elseif {$slot == $previous + 1} {
-                rect metal1 [expr {$x($previous) - $half}] [expr {$pad($side) - $side * 0.08}] [expr {$x($slot) + $half}] [expr {$pad($side) + $side * 0.45}]
-            } else {
-                set level [expr {$letter eq $majority ? 2 : 3}]
-                set hop [expr {$pad($side) + $side * ($level == 2 ? 1.0 : 1.8)}]
-                foreach end [list $previous $slot] {
-                    stack $x($end) $entry 1 $level
-                    rect metal$level [expr {$x($end) - 0.15}] $entry [expr {$x($end) + 0.15}] [expr {$hop + $side * 0.15}]
-                }
-                rect metal$level $x($previous) [expr {$hop - 0.15}] $x($slot) [expr {$hop + 0.15}]
-            }
-            set side [expr {-$side}]
-            set exit [resistor_end $x($slot) $pad($side) $side $half]
-            set previous $slot
+        y {
+            if {$y_done} { error "y has two terminals" }
+            set y_done 1
+            # force on via arrays from the head; sense from the head's far end on its own via, 1 um aside
+            riser y $xt $yt 1 0.3 2
+            set ys [expr {$yt + $side * 0.9}]
+            set xs [expr {$xt - 1.0}]
+            rect metal1 [expr {$xt - 0.46}] $yt [expr {$xt + 0.46}] [expr {$ys + $side * 0.2}]
+            square via1 $xt $ys 0.1
+            rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xt + 0.2}] [expr {$ys + 0.2}]
+            riser y.s $xs $ys 2
         }
-        strap_up $last $x($previous) $exit 1
+        vref - r2a {
+            riser $net $xt $yt 1 0.3 2
+            set LABEL($net) [list $xt [expr {$yt - $side * 0.25}]]
+        }
+        default { error "unexpected terminal $net of the core row" }
     }
-    return [expr {$xc + ($count - 1) * $pitch / 2.0 + $w / 2.0 + 0.44}]
 }
 
-# Interleave a minority chain evenly into a majority chain, dummies at both ends
-proc interleave {minority many majority most} {
-    set total [expr {$many + $most}]
-    set pattern [lrepeat $total $majority]
-    for {set index 0} {$index < $many} {incr index} {
-        lset pattern [expr {int(($index + 0.5) * $total / $many)}] $minority
+# Ra grouped between the halves of Rb, dummies at both ends: r2b into Ra's top, vbe tapped where Ra meets Rb,
+# Rb's halves joined under the row by a Metal2 jumper. Shifted sideways so that its straps clear the core row's.
+set rb_left [expr {$RB_UNITS / 2}]
+set segments [list {D 1} [list B $rb_left] [list A $RA_UNITS] [list B [expr {$RB_UNITS - $rb_left}]] {D 1}]
+set chains [list [list r2b vss 1 {{2 +} {3 +} {1 -}} [list $RA_UNITS vbe]]]
+set pitch [expr {[lindex $DIVIDER_UNIT 0] + 0.48}]
+# its straps: the dummies, vss at the left half's end, r2b at Ra's first unit, vbe between Ra and Rb
+set unit_x [expr {[lindex $DIVIDER_UNIT 0] / 2.0 + 0.2}]
+set offsets {}
+foreach slot [list 0 1 [expr {$rb_left + 1}] [expr {$rb_left + $RA_UNITS + 0.5}] [expr {$RA_UNITS + $RB_UNITS + 1}]] {
+    lappend offsets [expr {$unit_x + $slot * $pitch}]
+}
+set x_div [clear_offset [pin_xs lo] $offsets $x_b 0.05 1.2]
+lassign [resistor_row RDIV $DIVIDER_UNIT $segments $chains $x_div [expr {$core_bottom - 1.3}]] div_right terminals div_bottom
+foreach terminal $terminals {
+    lassign $terminal net xt yt side kind
+    switch -- $net {
+        vss { riser vss $xt $yt [expr {$kind eq "dummy" ? 2 : 1}] [expr {$kind eq "dummy" ? 0.3 : 0.3}] [expr {$kind eq "dummy" ? 1 : 2}] }
+        r2b { riser r2b $xt $yt 1 0.8 2 }
+        vbe { riser vbe $xt $yt 1 }
+        default { error "unexpected terminal $net of the divider row" }
     }
-    return [list D {*}$pattern D]
 }
 
-# Spread R1 through R2
-puts "bgr_core: drawing the resistor rows, the npn array and the capacitor"
-set x 0.0
-set pattern [interleave A $R1_UNITS B $R2_UNITS]
-set x [resistor_row RCORE $CORE_UNIT $pattern {A {y q2} B {vref r2a}} $x [expr {$lower_edge - 1.0}]]
+# Op-amp's resistor row nearest the channel; the NMOS bias column below it, facing up, shifted to clear it
+set x_c [expr {max($core_right, $div_right) + 2.0}]
+set segments {{D 1}}
+set chains {}
+set index 1
+foreach chain $LOAD_CHAINS {
+    lassign $chain name first last units
+    lappend segments [list $name $units]
+    lappend chains [list $first $last 1 [list [list $index +]] {}]
+    incr index
+}
+lappend segments {D 1}
+lassign [resistor_row RLOAD $LOAD_UNIT $segments $chains $x_c -2.4] load_right terminals load_bottom
+foreach terminal $terminals {
+    lassign $terminal net xt yt side kind
+    riser $net $xt $yt [expr {$kind eq "dummy" ? 2 : 1}]
+}
 
-# Draw the npn array
-set x [expr {$x + 4.0}]
-set x [npn_array [expr {$x + 3.35}] $lower_edge]
+set BIAS_COLUMN [list [list MNNC {*}$MNNC_SIZE ncas ncas vss] [list MNB {*}$MNB_SIZE nb nb vss] \
+    [list MNV {*}$MNV_SIZE vcp nb vss]]
+lassign [column_buses $BIAS_COLUMN n 0 vss] buses left right
+set offsets {}
+foreach {key bx} $buses { lappend offsets $bx }
+set xc [clear_offset [pin_xs lo] $offsets [expr {$x_c - $left}] 0.05 0.8]
+set pin_line [expr {$load_bottom - 1.0}]
+frame 0 $pin_line -1
+lassign [mos_column $BIAS_COLUMN n $xc 2.0 vss] left right bias_top
+set lower_right [expr {max($load_right, $xc + $right)}]
+set lower_bottom [expr {min($array_bottom, $div_bottom, $pin_line - $bias_top) - 0.5}]
+frame 0 0 1
 
-# Spread Ra through Rb, the divider of the VBE multiplier
-set x [expr {$x + 3.0}]
-set pattern [interleave A $RA_UNITS B $RB_UNITS]
-set x [resistor_row RDIV $DIVIDER_UNIT $pattern {A {r2b vbe} B {vbe vss}} $x [expr {$lower_edge - 1.0}]]
+# ---------------------------------------------------------------- channel
 
-# Draw the second-stage load and the nulling resistor
-set x [expr {$x + 3.0}]
-set pattern [list D {*}[lrepeat $RL_UNITS A] {*}[lrepeat $RZ_UNITS B] D]
-set x [resistor_row RLOAD $LOAD_UNIT $pattern {A {vgo rl} B {cz o1}} $x [expr {$lower_edge - 1.0}]]
-
-# Join the Miller capacitor's bottom plate (Metal5) to cz and its top plate (TopMetal1) to vgo through an island of Metal5
-set x [expr {$x + 3.0}]
-set cap_half [expr {$CAP_SIDE / 2.0}]
-set cap_x [expr {$x + $cap_half + 0.6}]
-set cap_y [expr {$lower_edge - 1.0 - $cap_half - 0.6}]
+set height [plan_channel]
+puts "bgr_core: channel of [llength [array names track_of]] nets, [format %.1f $height] um"
 box 0 0 0 0
-magic::gencell sg13g2::cap_cmim CC w $CAP_SIDE l $CAP_SIDE
-centre CC $cap_x $cap_y
-strap_up cz [expr {$cap_x - $cap_half + 5.0}] [expr {$cap_y + $cap_half + 0.3}] 5
-set island_x [expr {$cap_x + $cap_half - 5.0}]
-set island_y [expr {$cap_y + $cap_half + 2.5}]
-rect metal6 [expr {$island_x - 0.82}] [expr {$cap_y + $cap_half - 1.0}] [expr {$island_x + 0.82}] [expr {$island_y + 0.82}]
-square metal5 $island_x $island_y 0.5
-square via5 $island_x $island_y 0.31
-strap_up vgo $island_x $island_y 5
+getcell bgr_core_upper child 0 0 parent 0 [um $height]
+draw_channel $height
 
-# Draw the tracks and label the ports
-foreach net $NETS {
-    if {![info exists taps($net)]} { continue }
-    set ty [track_y $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.3}]
-    rect metal4 $x1 [expr {$ty - $TRACK_WIDTH / 2}] $x2 [expr {$ty + $TRACK_WIDTH / 2}]
-    if {[lsearch -exact $PORTS $net] >= 0} {
-        box [um $x1] [um [expr {$ty - 0.1}]] [um [expr {$x1 + 0.2}]] [um [expr {$ty + 0.1}]]
-        label $net center metal4
+# Ports: vref and r2a at R2's own heads, the others on their tracks
+foreach net $PORTS {
+    if {[info exists LABEL($net)]} {
+        lassign $LABEL($net) lx ly
+        label_at $net metal1 $lx $ly
+    } elseif {[info exists track_of($net)]} {
+        label_track $net
+    } else {
+        error "port $net has no track"
     }
 }
 
 # Write the GDS
+load bgr_core
 select top cell
+puts "bgr_core: [box values]"
 file mkdir build/layout
 gds write build/layout/bgr_core.gds
 puts "bgr_core: wrote build/layout/bgr_core.gds"

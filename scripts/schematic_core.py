@@ -13,9 +13,9 @@ R1_UNITS = 6
 R2_UNITS = 44
 RA_UNITS = 7
 RB_UNITS = 43
-# npn array of the layout: 8 rows of 14 active units inside a ring of dummies
-ARRAY_ROWS = 8
-ARRAY_COLUMNS = 14
+# npn array of the layout: 7 rows of 16 active units inside a ring of dummies
+ARRAY_ROWS = 7
+ARRAY_COLUMNS = 16
 DUMMY_UNITS = (ARRAY_ROWS + 2) * (ARRAY_COLUMNS + 2) - Q1_UNITS - Q2_UNITS - Q3_UNITS
 
 # rppd units, w = 1 um
