@@ -57,7 +57,7 @@ set SWITCH {1 0.5}        ;# MD1 to MD10 and MRL
 # Routed nets that must not run in neighbouring tracks: their capacitance costs phase margin
 set SENSITIVE {o1 vgo da}
 set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1}
-set TRACK_PITCH 0.9
+set TRACK_PITCH 0.8
 set TRACK_WIDTH 0.4
 array set NET_WIDTH {r2b 1.2 vss 0.8 vdd 0.8}
 
@@ -130,17 +130,19 @@ set SECOND_ROW [list [list MPS p {*}$MPS_SIZE vgo o1 vdd] [list MD1 p {*}$SWITCH
 set x [mos_row $SECOND_ROW $x 2.0 vdd]
 set rows_top [expr {2.0 + 0.67 * 2 + max([lindex $FOLD 0], [lindex $MPS_SIZE 0])}]
 
-# Miller capacitor: bottom plate (Metal5) to cz, top plate (TopMetal1) to vgo over an island of Metal5, both
-# down to the pin line on Metal5 where no strap of the rows below passes
+# Miller capacitor above the rows: bottom plate (Metal5) to cz, top plate (TopMetal1) to vgo over an island of
+# Metal5, both down to the pin line on Metal5 where no strap of the rows below passes
 set cap_half [expr {$CAP_SIDE / 2.0}]
+set cap_x [expr {max($cap_left + $cap_half + 0.6, $x - $cap_half - 0.6)}]
 set cap_y [expr {$rows_top + 3.6 + $cap_half + 0.6}]
-set cap_x [clear_offset [pin_xs up] [list [expr {-$cap_half + 5.0}] [expr {$cap_half - 5.0}]] \
-    [expr {$cap_left + $cap_half + 0.6}] 0.1 0.8]
+set up_pins [pin_xs up]
+set cz_x [clear_offset $up_pins {0} [expr {$cap_x - $cap_half + 1.0}] 0.05 0.8]
+set island_x [clear_offset $up_pins {0} [expr {$cz_x + 2.5}] 0.05 0.8]
+if {$island_x > $cap_x + $cap_half - 1.5} { error "no room under the capacitor for its straps" }
 box 0 0 0 0
 magic::gencell sg13g2::cap_cmim CC w $CAP_SIDE l $CAP_SIDE
 centre CC $cap_x $cap_y
-strap cz [expr {$cap_x - $cap_half + 5.0}] [expr {$cap_y - $cap_half - 0.3}] 5 5
-set island_x [expr {$cap_x + $cap_half - 5.0}]
+strap cz $cz_x [expr {$cap_y - $cap_half - 0.3}] 5 5
 set island_y [expr {$cap_y - $cap_half - 2.5}]
 rect metal6 [expr {$island_x - 0.82}] [expr {$island_y - 0.82}] [expr {$island_x + 0.82}] [expr {$cap_y - $cap_half + 1.0}]
 square metal5 $island_x $island_y 0.5

@@ -115,7 +115,7 @@ proc pin_xs {side} {
 # The first x at or after x0 (stepping by step) where none of the offsets clears the given positions by less
 # than gap
 proc clear_offset {positions offsets x0 step gap} {
-    for {set i 0} {$i < 400} {incr i} {
+    for {set i 0} {$i < 4000} {incr i} {
         set x [expr {$x0 + $i * $step}]
         set ok 1
         foreach offset $offsets {
@@ -565,7 +565,7 @@ proc plan_channel {} {
         set x1 [expr {$lo($net) - 0.6}]
         set x2 [expr {$hi($net) + 0.6}]
         set width [expr {[info exists NET_WIDTH($net)] ? $NET_WIDTH($net) : $TRACK_WIDTH}]
-        set k [expr {int(ceil(($width + 0.5) / $TRACK_PITCH - 1e-6))}]
+        set k [expr {1 + int(ceil(($width - $TRACK_WIDTH) / $TRACK_PITCH - 1e-6))}]
         for {set s 0} {1} {incr s} {
             set ok 1
             foreach u $used {
