@@ -74,26 +74,31 @@ proc half {pair} { return [size $pair 0.5] }
 
 # ---------------------------------------------------------------- upper tier: MOS facing down
 
+set BLOCKS {}
 load bgr_core_upper -silent
 set TIER upper
 frame 0 0 1
 puts "bgr_core: drawing the upper tier"
 
 # Mirror: the legs' sources and cascodes as two halves each, A B C C B A; bias and tail beside them
-set MIRROR_ROW [list [list MD2 p {*}$SWITCH vcp pd_b vdd] [list MPNB p {*}$MPNB nb vg vdd]]
+set MIRROR_ROW {}
 foreach leg {1 2 3 3 2 1} drain {m1 m2 m3 m3 m2 m1} suffix {a a a b b b} {
     lappend MIRROR_ROW [list MP${leg}_$suffix p {*}[half $MP] $drain vg vdd]
 }
-lappend MIRROR_ROW [list MPT p {*}$MPT mt vg vdd] [list MPNC p {*}$MPNC ncas vg vdd]
+lappend MIRROR_ROW [list MPT p {*}$MPT mt vg vdd]
 foreach leg {1 2 3 3 2 1} drain {x y vref vref y x} source {m1 m2 m3 m3 m2 m1} suffix {a a a b b b} {
     lappend MIRROR_ROW [list MC${leg}_$suffix p {*}[half $MC] $drain vcp $source]
 }
-lappend MIRROR_ROW [list MCT p {*}$MCT tail vcp mt]
+lappend MIRROR_ROW [list MCT p {*}$MCT tail vcp mt] [list MPNB p {*}$MPNB nb vg vdd] \
+    [list MPNC p {*}$MPNC ncas vg vdd] [list MD2 p {*}$SWITCH vcp pd_b vdd]
 set x [mos_row $MIRROR_ROW 0.0 2.0 vdd]
+lappend BLOCKS [list "mirror ABCCBA" 0 0 $x [expr {3.4 + [tcl::mathfunc::max {*}[lmap d $MIRROR_ROW {lindex $d 2}]]}] upper]
 
 # Input quad: x and y sensed at Q1 and at R1 (routed nets x.s and y.s)
 set x [expr {$x + 2.5}]
+set x0 $x
 lassign [quad $x 3.2 {*}$PAIR $PAIR_FINGERS {fa x.s} {fb y.s} tail vss] x quad_top
+lappend BLOCKS [list "input quad" $x0 0 $x $quad_top upper]
 
 # Sinks of the fold: A B B A between dummies, stacked
 set x [expr {$x + 2.5}]
@@ -103,31 +108,40 @@ foreach name {dummy_s1 MNSA_a MNSB_a MNSB_b MNSA_b dummy_s2} drain {vss fa fb fb
 }
 lassign [column_buses $SINK_COLUMN n 0 vss] buses left right
 lassign [mos_column $SINK_COLUMN n [expr {$x - $left}] 2.0 vss] left right sink_top
+lappend BLOCKS [list "sinks ABBA" $left 0 $right $sink_top upper]
 set x $right
 
-# Loads of the fold with the vcp diode: A B B A between dummies, stacked
+# Loads of the fold with the vcp diode: A B B A between dummies, stacked. da's bus runs next to the column,
+# vcp's between it and o1's.
 set x [expr {$x + 2.5}]
 set LOAD_COLUMN [list [list MPV {*}$MPV vcp vcp vdd]]
 foreach name {dummy_l1 MPLA_a MPLB_a MPLB_b MPLA_b dummy_l2} drain {vdd da o1 o1 da vdd} {
     lappend LOAD_COLUMN [list $name {*}[half $LOAD] $drain da vdd]
 }
-lassign [column_buses $LOAD_COLUMN p 0 vdd] buses left right
-lassign [mos_column $LOAD_COLUMN p [expr {$x - $left}] 2.0 vdd] left right load_top
+set order {da vcp o1}
+lassign [column_buses $LOAD_COLUMN p 0 vdd $order] buses left right
+lassign [mos_column $LOAD_COLUMN p [expr {$x - $left}] 2.0 vdd $order] left right load_top
+lappend BLOCKS [list "loads ABBA" $left 0 $right $load_top upper]
 set x $right
 
-# Fold cascodes and the switches to vss; then the second stage and its switches, the capacitor above both
+# Second stage and its switches, MD4 and MD3 next to the loads; then the fold cascodes and the switches to vss;
+# the capacitor above both rows
 set x [expr {$x + 2.5}]
 set cap_left $x
+set SECOND_ROW [list [list MD4 p {*}$SWITCH da pd_b vdd] [list MD3 p {*}$SWITCH o1 pd_b vdd] \
+    [list MPS p {*}$MPS_SIZE vgo o1 vdd] [list MD1 p {*}$SWITCH vgo pd_b vdd]]
+set x0 $x
+set x [mos_row $SECOND_ROW $x 2.0 vdd]
+lappend BLOCKS [list "second stage" $x0 0 $x [expr {3.4 + [lindex $MPS_SIZE 0]}] upper]
+set x [expr {$x + 2.5}]
 set NMOS_ROW [list [list MNCA n {*}$FOLD da ncas fa] [list MNCB n {*}$FOLD o1 ncas fb] \
     [list MRL n {*}$SWITCH rl pd_b vss]]
 foreach name {MD5 MD6 MD7 MD8 MD9 MD10} drain {nb ncas x q2 fa fb} {
     lappend NMOS_ROW [list $name n {*}$SWITCH $drain pd vss]
 }
+set x0 $x
 set x [mos_row $NMOS_ROW $x 2.0 vss]
-set x [expr {$x + 2.5}]
-set SECOND_ROW [list [list MPS p {*}$MPS_SIZE vgo o1 vdd] [list MD1 p {*}$SWITCH vgo pd_b vdd] \
-    [list MD3 p {*}$SWITCH o1 pd_b vdd] [list MD4 p {*}$SWITCH da pd_b vdd]]
-set x [mos_row $SECOND_ROW $x 2.0 vdd]
+lappend BLOCKS [list "cascodes, switches" $x0 0 $x [expr {3.4 + [lindex $FOLD 0]}] upper]
 set rows_top [expr {2.0 + 0.67 * 2 + max([lindex $FOLD 0], [lindex $MPS_SIZE 0])}]
 
 # Miller capacitor above the rows: bottom plate (Metal5) to cz, top plate (TopMetal1) to vgo over an island of
@@ -148,6 +162,7 @@ rect metal6 [expr {$island_x - 0.82}] [expr {$island_y - 0.82}] [expr {$island_x
 square metal5 $island_x $island_y 0.5
 square via5 $island_x $island_y 0.31
 strap vgo $island_x $island_y 5 5
+lappend BLOCKS [list "Miller capacitor" [expr {$cap_x - $cap_half}] [expr {$cap_y - $cap_half}] [expr {$cap_x + $cap_half}] [expr {$cap_y + $cap_half}] upper]
 set upper_right [expr {max($x, $cap_x + $cap_half + 0.6)}]
 
 # ---------------------------------------------------------------- lower tier: facing up
@@ -255,6 +270,7 @@ proc npn_array {x1 top} {
 puts "bgr_core: drawing the npn array"
 lassign [npn_array 0.5 $ARRAY_TOP] array_right spans array_bottom
 array set SPAN $spans
+lappend BLOCKS [list "npn array" 0.5 $array_bottom $array_right $ARRAY_TOP lower]
 
 # Buses: each from its leftmost track to its riser right of the array (q2 on to R1's foot, further right)
 set x [expr {$array_right + 1.2}]
@@ -285,6 +301,7 @@ set r2_left [expr {$R2_UNITS / 2}]
 set segments [list {D 1} [list B $r2_left] [list A $R1_UNITS] [list B [expr {$R2_UNITS - $r2_left}]] {D 1}]
 set chains [list [list vref r2a 1 {{1 +} {3 +}} {}] [list y q2 -1 {{2 +}} {}]]
 lassign [resistor_row RCORE $CORE_UNIT $segments $chains $x_b -2.4] core_right terminals core_bottom
+lappend BLOCKS [list "R1 in R2" $x_b [expr {-2.4 - [lindex $CORE_UNIT 1] - 0.6}] $core_right -2.4 lower]
 set y_done 0
 foreach terminal $terminals {
     lassign $terminal net xt yt side kind
@@ -331,6 +348,7 @@ foreach slot [list 0 1 [expr {$rb_left + 1}] [expr {$rb_left + $RA_UNITS + 0.5}]
 }
 set x_div [clear_offset [pin_xs lo] $offsets $x_b 0.05 1.2]
 lassign [resistor_row RDIV $DIVIDER_UNIT $segments $chains $x_div [expr {$core_bottom - 1.3}]] div_right terminals div_bottom
+lappend BLOCKS [list "Ra in Rb" $x_div [expr {$core_bottom - 1.9 - [lindex $DIVIDER_UNIT 1]}] $div_right [expr {$core_bottom - 1.3}] lower]
 foreach terminal $terminals {
     lassign $terminal net xt yt side kind
     switch -- $net {
@@ -354,6 +372,7 @@ foreach chain $LOAD_CHAINS {
 }
 lappend segments {D 1}
 lassign [resistor_row RLOAD $LOAD_UNIT $segments $chains $x_c -2.4] load_right terminals load_bottom
+lappend BLOCKS [list "RL, Rz" $x_c [expr {-3.0 - [lindex $LOAD_UNIT 1]}] $load_right -2.4 lower]
 foreach terminal $terminals {
     lassign $terminal net xt yt side kind
     riser $net $xt $yt [expr {$kind eq "dummy" ? 2 : 1}]
@@ -368,7 +387,8 @@ set xc [clear_offset [pin_xs lo] $offsets [expr {$x_c - $left}] 0.05 0.8]
 set pin_line [expr {$load_bottom - 1.0}]
 frame 0 $pin_line -1
 lassign [mos_column $BIAS_COLUMN n $xc 2.0 vss] left right bias_top
-set lower_right [expr {max($load_right, $xc + $right)}]
+lappend BLOCKS [list "bias" $left [expr {$pin_line - $bias_top}] $right $pin_line lower]
+set lower_right [expr {max($load_right, $right)}]
 set lower_bottom [expr {min($array_bottom, $div_bottom, $pin_line - $bias_top) - 0.5}]
 frame 0 0 1
 
@@ -391,6 +411,17 @@ foreach net $PORTS {
         error "port $net has no track"
     }
 }
+
+file mkdir build/layout
+# Blocks for the picture, in the parent's um
+set handle [open build/layout/bgr_core_blocks.txt w]
+foreach block $BLOCKS {
+    lassign $block name x1 y1 x2 y2 tier
+    set dy [expr {$tier eq "upper" ? $height : 0.0}]
+    puts $handle [format "%.2f %.2f %.2f %.2f %s" $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] $name]
+}
+puts $handle [format "%.2f %.2f %.2f %.2f %s" 0 0 [expr {max($upper_right, $lower_right)}] $height channel]
+close $handle
 
 # Write the GDS
 load bgr_core

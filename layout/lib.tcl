@@ -201,9 +201,10 @@ proc mos_row {devices x ring_y body} {
     return $x
 }
 
-# Buses of a MOS column: drains left of it, sources right of it, gates over the middle, 0.8 um apart.
+# Buses of a MOS column: drains left of it (nearest first in the order of the list order, then as met), sources
+# right of it, gates over the middle, 0.8 um apart; a gate whose net has a drain bus jogs to that bus instead.
 # Returns {bus_dict left right}: bus x by side,net and the column's extent.
-proc column_buses {devices kind xc body} {
+proc column_buses {devices kind xc body {order {}}} {
     set left_nets {}
     set right_nets {}
     set gate_nets {}
@@ -225,6 +226,13 @@ proc column_buses {devices kind xc body} {
         set half [expr {max($half, [half_width $kind $l])}]
     }
     if {$body ni $right_nets} { lappend right_nets $body }
+    set ranked {}
+    foreach net $left_nets {
+        set rank [lsearch -exact $order $net]
+        lappend ranked [list $net [expr {$rank < 0 ? 1000 + [llength $ranked] : $rank}]]
+    }
+    set left_nets [lmap item [lsort -integer -index 1 $ranked] {lindex $item 0}]
+    set gate_nets [lmap net $gate_nets {expr {$net in $left_nets ? [continue] : $net}}]
     set index 0
     foreach net $left_nets { incr index; set bus(L,$net) [expr {$x_left - 0.8 * $index}] }
     set index 0
@@ -244,8 +252,8 @@ proc column_buses {devices kind xc body} {
 # devices: {name w l drain gate source} each, lowest first; a name starting with "dummy" is drawn with all its
 # terminals on body. Each terminal joins, over a Metal3 jog, a Metal4 bus of its net: drains on buses left of
 # the column, sources right of it, gates over the middle. Returns {left right top} of the column.
-proc mos_column {devices kind xc ring_y body} {
-    lassign [column_buses $devices $kind $xc $body] buses left right
+proc mos_column {devices kind xc ring_y body {order {}}} {
+    lassign [column_buses $devices $kind $xc $body $order] buses left right
     array set bus $buses
     foreach device $devices {
         lassign $device name w l drain gate source
@@ -270,16 +278,25 @@ proc mos_column {devices kind xc ring_y body} {
             square via2 $xg $gate_y 0.1
             rect metal3 [expr {$xg - 0.15}] [expr {$gate_y - 0.15}] [expr {$xg + 0.15}] [expr {$yc + 0.15}]
             stack $bus(R,$body) $yc 3 4
-            set top(R,$body) $yc
+            if {![info exists top(R,$body)] || $top(R,$body) < $yc} { set top(R,$body) $yc }
         } else {
             rect metal3 [expr {$bus(L,$drain) - 0.15}] [expr {$yc - 0.15}] [expr {$xl + 0.15}] [expr {$yc + 0.15}]
             stack $bus(L,$drain) $yc 3 4
-            set top(L,$drain) $yc
+            if {![info exists top(L,$drain)] || $top(L,$drain) < $yc} { set top(L,$drain) $yc }
             rect metal3 [expr {$xr - 0.15}] [expr {$yc - 0.15}] [expr {$bus(R,$source) + 0.15}] [expr {$yc + 0.15}]
             stack $bus(R,$source) $yc 3 4
-            set top(R,$source) $yc
-            stack $bus(G,$gate) $gate_y 2 4
-            if {![info exists top(G,$gate)] || $top(G,$gate) < $gate_y} { set top(G,$gate) $gate_y }
+            if {![info exists top(R,$source)] || $top(R,$source) < $yc} { set top(R,$source) $yc }
+            if {[info exists bus(G,$gate)]} {
+                stack $bus(G,$gate) $gate_y 2 4
+                if {![info exists top(G,$gate)] || $top(G,$gate) < $gate_y} { set top(G,$gate) $gate_y }
+            } else {
+                # the gate's net has a drain bus: jog from the pad's left end to it
+                set xg [expr {$xc - $l / 2.0 + 0.4}]
+                square via2 $xg $gate_y 0.1
+                rect metal3 [expr {$bus(L,$gate) - 0.15}] [expr {$gate_y - 0.15}] [expr {$xg + 0.15}] [expr {$gate_y + 0.15}]
+                stack $bus(L,$gate) $gate_y 3 4
+                if {![info exists top(L,$gate)] || $top(L,$gate) < $gate_y} { set top(L,$gate) $gate_y }
+            }
         }
         # guard rings joined at their corners to the one below, or to the body strip
         set ring_bottom [expr {$yc - $w / 2.0 - 0.67}]
@@ -581,6 +598,7 @@ proc plan_channel {} {
         set slots [expr {max($slots, $s + $k)}]
         set track_of($net) [expr {$TRACK_PITCH * (1 + $s + ($k - 1) / 2.0)}]
         set span_of($net) [list $lo($net) $hi($net) $width]
+        puts "track $net slot $s x [format %.1f $lo($net)] [format %.1f $hi($net)] pins [llength [lsearch -all -index 0 $PINS $net]]"
     }
     return [expr {$TRACK_PITCH * ($slots + 1)}]
 }
