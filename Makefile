@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist layout extract test tt signoff units r7 f3 datasheet-plots model-records clean
+.PHONY: all netlist layout extract rc test tt signoff units r7 f3 datasheet-plots model-records clean
 
 all: netlist
 
@@ -54,6 +54,26 @@ $(EXTRACTED): build/layout/bgr_core.gds build/netlist/bgr_core.spice layout/self
 	@rm -f $@
 	signoff extract -D core_extracted= signoff/bgr_core.toml bgr_core
 	python3 layout/selft.py build/extracted/bgr_core.spice $@
+
+# bgr_core extracted with wire resistance, outside CI: the wiring in series with R1, R2, Ra and Rb,
+# then tc at tt on that netlist with the metal's temperature coefficient on every wire, beside tc on
+# the capacitance-only extraction, results in doc/runs
+RC := build/rc
+rc: netlist layout extract
+	@mkdir -p $(RC) doc/runs
+	sed 's/^extracted = .*/parasitics = "rc"/' signoff/bgr_core.toml > $(RC)/bgr_core_rc.toml
+	sed 's#^extracted = "$(EXTRACTED)"#extracted = "$(RC)/bgr_core_rc_selft0.spice"#' $(CONFIG) > $(RC)/bandgap_rc.toml
+	@grep -q '^extracted = "$(RC)/' $(RC)/bandgap_rc.toml || { echo "rc: no extracted key to replace in $(CONFIG)" >&2; exit 1; }
+	signoff extract -D core_extracted= $(RC)/bgr_core_rc.toml bgr_core
+	mv build/extracted/bgr_core.spice $(RC)/bgr_core_rc.spice
+	@{ echo "# written by make rc: Magic's resistance extraction of bgr_core (signoff extract, parasitics rc), layout/wires.py, then tc at tt"; \
+	cd layout && python3 wires.py ../$(RC)/bgr_core_rc.spice ../$(RC)/bgr_core_rc_tc1.spice && cd .. && \
+	python3 layout/selft.py $(RC)/bgr_core_rc_tc1.spice $(RC)/bgr_core_rc_selft0.spice && \
+	echo "== tc at tt, capacitance-only extraction" && \
+	signoff sim $(CONFIG) tc --corner tt --samples 0 --out $(RC)/tc_c | grep -E '^tc ' && \
+	echo "== tc at tt, resistance extraction with tc1 on every wire" && \
+	signoff sim $(RC)/bandgap_rc.toml tc --corner tt --samples 0 --out $(RC)/tc_rc | grep -E '^tc '; } | tee doc/runs/rc_wiring.txt
+	@grep -c '^tc ' doc/runs/rc_wiring.txt | grep -qx 2 || { echo "rc: a tc run gave no figures" >&2; exit 1; }
 
 # picture of the drawn core for the documentation
 doc/bgr_core_layout.png: build/layout/bgr_core.gds layout/picture.py

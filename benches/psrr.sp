@@ -42,10 +42,6 @@ set num_threads=1
 save v(vref) v(vdd) v(xdut.vg) v(xdut.xmacro.xstartup.s) v(xdut.xmacro.xstartup.k)
 
 echo psrr: operating point
-* Where Newton and source stepping fail, ngspice's transient fallback ramps the sources up over
-* 5 us and runs to 20 us in 20 ns steps, as in the tc bench. Its default of 100 ns steps over
-* 10 us without a ramp found no operating point at fast_hot, -40 C and 3.6 V.
-optran 1 0 1 20n 20u 5u
 op
 let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
@@ -64,7 +60,6 @@ echo "kick_v = $&kick_v"
 echo psrr: ac sweep on vdd
 * Reset first, because an analysis that follows a ramped transient fallback in the same circuit
 * runs with the sources at zero: the AC then linearises an unpowered macro (154 dB at 1 Hz).
-* The sweep finds its own operating point from the reset circuit, by the same steps as above.
 reset
 ac dec 20 1 10meg
 

@@ -224,10 +224,10 @@ def halved(newton, temperature, seed):
     return newton("", temperature, between)
 
 
-def write_seed(raw, target, open_nets):
-    """A .nodeset file of the named nets away from 0 V in an ASCII operating-point file. The
-    dummies' open bases (open_nets) are left out: held by a .nodeset, an open base brings back
-    the dummy's failure in Newton that opening it removed."""
+def write_seed(raw, target, open_nets, every_net=False):
+    """A .nodeset file of the named nets away from 0 V in an ASCII operating-point file, or of
+    every net with every_net. The dummies' open bases (open_nets) are left out: held by a
+    .nodeset, an open base brings back the dummy's failure in Newton that opening it removed."""
     lines = raw.read_text(errors="replace").splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -242,7 +242,7 @@ def write_seed(raw, target, open_nets):
              ((SEED_NODE.match(name), value) for name, value in zip(names, values))
              if match and match.group(1).rsplit(".", 1)[-1] not in open_nets]
     named = [f".nodeset v({node})={value:.12g}" for node, value in nodes
-             if abs(value) >= SEED_MIN_V and not AUTO_NET.match(node.rsplit(".", 1)[-1])]
+             if every_net or abs(value) >= SEED_MIN_V and not AUTO_NET.match(node.rsplit(".", 1)[-1])]
     if not named:
         raise MeasurementError(f"{raw} holds no node voltage")
     target.write_text("\n".join(named) + "\n")
