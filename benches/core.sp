@@ -20,8 +20,7 @@ cload vref 0 5p
 .control
 set num_threads=1
 save vref
-* Power up from zero instead of solving an operating point: the extracted npn13G2 units
-* carry no selft=0, and their self-heating gives NaN at zero current, which stops Newton.
+* Power up from zero instead of solving an operating point, so the core must start itself
 tran 10n 30u uic
 meas tran vref_v find v(vref) at=30u
 .endc

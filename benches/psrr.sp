@@ -23,9 +23,10 @@ Rsel_ptat 0 lv_sel_ptat 1k
 Rsel_vref 0 lv_sel_vref 1k
 Rcomp_off 0 lv_comp_off 1k
 
-* loads
+* loads, and a test current into vref for its output impedance
 Cvref vref 0 5p
 Catest atest 0 20p
+Iout 0 vref dc 0 ac 0
 
 Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_analog
@@ -75,6 +76,16 @@ if psrr_dc_db gt 120
   echo "psrr: $&psrr_dc_db dB at 1 Hz, the sweep did not linearise the running core"
   quit 1
 end
+
+echo psrr: output impedance of vref
+reset
+alter @vvdd[acmag]=0
+alter @iout[acmag]=1
+ac dec 20 1 10meg
+let impedance = mag(v(vref))
+meas ac rout_1hz_ohm find impedance at=1 > /dev/null
+let rout_kohm = rout_1hz_ohm / 1e3
+echo "rout_kohm = $&rout_kohm"
 .endc
 
 .end

@@ -6,12 +6,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tc import (FALLBACK_NOTE, OPTRAN, OPTRAN_NEWTON, MeasurementError, open_bases, spiceinit_lines,
-                write_seed)
+from tc import OPTRAN, MeasurementError, open_bases, spiceinit_lines, write_seed
 
 ROOT = Path(__file__).resolve().parents[1]
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 INCLUDE = re.compile(r"^\.include\s+(?![/\"'])(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+# Newton, then source stepping, which both end on a converged solution; the transient fallback
+# runs for 2 ns only, and a run that reaches it gives no figure
+OPTRAN_SETTLED = "optran 1 0 1 1n 2n 0"
+TRANSIENT_NOTE = re.compile(r"Transient op", re.IGNORECASE)
 FIGURE = re.compile(r"^[a-z_][a-z0-9_]*\s*=\s*[-+0-9.]", re.IGNORECASE)
 
 
@@ -46,7 +49,7 @@ def run(folder, name, lines):
 
 
 def figures(deck_path, folder, header, netlist):
-    """Output of the deck, run by Newton alone from the named nets of a first solution"""
+    """Output of the deck, run from every net of a first solution without the transient fallback"""
     circuit, control = split_deck(deck_path.read_text())
     if any(line.strip().lower().startswith("optran") for line in control):
         raise MeasurementError(f"{deck_path} sets its own optran, which this runner sets")
@@ -65,12 +68,13 @@ def figures(deck_path, folder, header, netlist):
     # at 125 C where it converged from all of them
     write_seed(raw, seed, open_bases(Path(netlist).read_text(errors="replace")), every_net=True)
 
-    # Run the deck from that solution: Newton alone must settle it
-    progress("deck from the first solution, Newton alone")
-    output, notes = run(folder, "seeded", head + [f'.include "{seed}"', ".control", OPTRAN_NEWTON, *control,
+    # Run the deck from that solution without the transient fallback. Newton converges from it
+    # at tt; at fast_hot it does not, and source stepping settles the point instead.
+    progress("deck from the first solution")
+    output, notes = run(folder, "seeded", head + [f'.include "{seed}"', ".control", OPTRAN_SETTLED, *control,
                                                   ".endc", ".end"])
-    if FALLBACK_NOTE.search(notes) or FALLBACK_NOTE.search(output):
-        raise MeasurementError(f"Newton did not converge from the first solution, see {folder}/seeded.err")
+    if TRANSIENT_NOTE.search(notes) or TRANSIENT_NOTE.search(output):
+        raise MeasurementError(f"an operating point needed the transient fallback, see {folder}/seeded.err")
     if not any(FIGURE.match(line.strip()) for line in output.splitlines()):
         raise MeasurementError(f"the deck printed no figure, see {folder}/seeded.log")
     return output

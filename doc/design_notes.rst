@@ -140,7 +140,7 @@ The first sizing of the op-amp for offset (pair 36/9 um, four devices, sinks 10/
 
 Self-heating lost in extraction
 -------------------------------
-Magic's netlist of bgr_core has no selft=0 on the npn13G2 units, so the kit's default self-heating applies, and at zero current (the dummies, power-down) the model gives NaN and no operating point is found. layout/selft.py writes a copy of signoff's extraction with selft=0 on every npn13G2, which the configurations name as the extracted netlist. signoff's own extraction cannot carry it, which is listed as a tool item.
+Magic's netlist of bgr_core has no selft=0 on the npn13G2 units, so the kit's default self-heating applies, which the schematic switches off. layout/selft.py writes a copy of signoff's extraction with selft=0 on every npn13G2, which the configurations name as the extracted netlist, and signoff's own extraction cannot carry it, which is listed as a tool item. The copy was first made because no operating point was found with the default self-heating. On the netlist with open dummy bases that failure was not reproduced: the core bench at the three corners and the supply bench at tt and slow_cold with their crossings converge with selft=0 on every unit, on the active units only, on the dummies only and on none, and VREF moves by 0.1 mV between them (signoff sim with core_extracted set to each variant, run while the core was redrawn). The earlier text blamed the dummies, which these runs do not support.
 
 Phase margin on the extracted core
 ----------------------------------
