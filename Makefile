@@ -9,7 +9,7 @@ TT_RUN := build/signoff/bandgap.sim.tc/spec/tc/tt
 TC_AT_TT = SIGNOFF_CORNER=tt SIGNOFF_HEADER=$(CURDIR)/$(TT_RUN)/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(TT_RUN)/cells.spice python3 benches/tc.py
 
-.PHONY: all netlist layout extract rc test tt signoff units r7 f3 datasheet-plots model-records clean
+.PHONY: all netlist layout extract rc trim-yield test tt signoff units r7 f3 datasheet-plots model-records clean
 
 all: netlist
 
@@ -124,6 +124,12 @@ offset300: netlist layout extract
 	@mkdir -p doc/runs
 	@{ echo "# written by make offset300: signoff sim offset at tt over 300 fixed-seed samples, extracted core"; \
 	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 6 | grep -E '^(offset|row)'; } | tee doc/runs/offset_300.txt
+
+# trim codes that 3 sigma of the spread before trim needs at each corner, from the tc runs of the
+# last signoff run (or RUN=folder) and the 300-sample record, results in doc/runs
+RUN ?= build/signoff/bandgap
+trim-yield:
+	python3 scripts/trim_yield.py $(RUN) doc/runs/offset_300.txt doc/runs/trim_yield.txt
 
 # trimmed box coefficient at tt with one block's mismatch at a time, results in doc/runs
 F3_SAMPLES := 10
