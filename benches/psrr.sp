@@ -23,9 +23,10 @@ Rsel_ptat 0 lv_sel_ptat 1k
 Rsel_vref 0 lv_sel_vref 1k
 Rcomp_off 0 lv_comp_off 1k
 
-* loads
+* loads, and a test current into vref for its output impedance
 Cvref vref 0 5p
 Catest atest 0 20p
+Iout 0 vref dc 0 ac 0
 
 Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off bgr_analog
@@ -42,10 +43,6 @@ set num_threads=1
 save v(vref) v(vdd) v(xdut.vg) v(xdut.xmacro.xstartup.s) v(xdut.xmacro.xstartup.k)
 
 echo psrr: operating point
-* Where Newton and source stepping fail, ngspice's transient fallback ramps the sources up over
-* 5 us and runs to 20 us in 20 ns steps, as in the tc bench. Its default of 100 ns steps over
-* 10 us without a ramp found no operating point at fast_hot, -40 C and 3.6 V.
-optran 1 0 1 20n 20u 5u
 op
 let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
@@ -64,7 +61,6 @@ echo "kick_v = $&kick_v"
 echo psrr: ac sweep on vdd
 * Reset first, because an analysis that follows a ramped transient fallback in the same circuit
 * runs with the sources at zero: the AC then linearises an unpowered macro (154 dB at 1 Hz).
-* The sweep finds its own operating point from the reset circuit, by the same steps as above.
 reset
 ac dec 20 1 10meg
 
@@ -80,6 +76,16 @@ if psrr_dc_db gt 120
   echo "psrr: $&psrr_dc_db dB at 1 Hz, the sweep did not linearise the running core"
   quit 1
 end
+
+echo psrr: output impedance of vref
+reset
+alter @vvdd[acmag]=0
+alter @iout[acmag]=1
+ac dec 20 1 10meg
+let impedance = mag(v(vref))
+meas ac rout_1hz_ohm find impedance at=1 > /dev/null
+let rout_kohm = rout_1hz_ohm / 1e3
+echo "rout_kohm = $&rout_kohm"
 .endc
 
 .end
