@@ -232,10 +232,12 @@ proc npn_array {x1 top} {
                 # the collector's stub reaches the force track x and, on its way, the sense track x.s
                 npn $x $y x x $left 0 $middle
                 set lowest(x) [list $left $y 0.3]
+                lappend units(x) $left
                 set lowest(x.s) [list $middle $y 0.3]
             } else {
                 npn $x $y q2 q2 $right 0
                 set lowest(q2) [list $right $y 0.6]
+                lappend units(q2) $right
             }
         }
         # column tracks on Metal3 up to their bus on Metal4
@@ -264,12 +266,19 @@ proc npn_array {x1 top} {
         rect metal2 [expr {$x - 0.4}] [expr {$row_y([expr {$rows - 1}]) - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.4}]
         riser vss $x $top 2
     }
-    return [list $x2 [array get spans] $bottom]
+    foreach net {x q2} {
+        set centroid($net) [expr {[tcl::mathop::+ {*}$units($net)] / double([llength $units($net)])}]
+    }
+    return [list $x2 [array get spans] $bottom [array get centroid]]
 }
 
 puts "bgr_core: drawing the npn array"
-lassign [npn_array 0.5 $ARRAY_TOP] array_right spans array_bottom
+lassign [npn_array 0.5 $ARRAY_TOP] array_right spans array_bottom centroids
 array set SPAN $spans
+
+# Magic's resistance extraction does not place the npn13G2 terminals and ties them to their net's label, so x
+# and q2 are labelled on their buses over the centroid of Q1's and Q2's tracks, where their current gathers
+foreach {net cx} $centroids { set LABEL($net) [list $cx $BUS_Y($net) metal4] }
 lappend BLOCKS [list "npn array" 0.5 $array_bottom $array_right $ARRAY_TOP lower]
 
 # Buses: each from its leftmost track to its riser right of the array (q2 on to R1's foot, further right)
@@ -292,6 +301,19 @@ foreach bus $BUSES {
 }
 set q2_first [tcl::mathfunc::min {*}$SPAN(q2)]
 
+# Metal4 to TopMetal1 at both ends of a TopMetal1 strap along y
+set FOOT_CUTS 6
+set TOP_WIDTH 4.0
+proc top_strap {x1 x2 y} {
+    global TOP_WIDTH
+    foreach x [list $x1 $x2] {
+        stack_array $x $y 5 5 4 5
+        square metal5 $x $y 1.25
+        square via5 $x $y 1.15
+    }
+    rect metal6 [expr {min($x1, $x2) - 1.7}] [expr {$y - $TOP_WIDTH / 2.0}] [expr {max($x1, $x2) + 1.7}] [expr {$y + $TOP_WIDTH / 2.0}]
+}
+
 # R1 grouped between the halves of R2 in one row of the core unit, dummies at both ends. R2 joins its halves
 # over R1 on a Metal2 jumper; R1's foot goes down on via arrays to the q2 bus; y is forced and sensed at R1's
 # top head by two straps.
@@ -309,10 +331,13 @@ foreach terminal $terminals {
         vss { riser vss $xt $yt 2 }
         q2 {
             # foot: via arrays to Metal4, Metal4 1 um wide to the q2 bus
-            stack_array $xt $yt 2 2 1 4
+            stack_array $xt $yt 2 $FOOT_CUTS 1 4
             rect metal4 [expr {$xt - 0.5}] $yt [expr {$xt + 0.5}] $BUS_Y(q2)
             lassign [list $BUS_Y(q2) $BUS_W(q2)] by bw
             rect metal4 [expr {$q2_first - 0.4}] [expr {$by - $bw / 2.0}] [expr {$xt + 0.5}] [expr {$by + $bw / 2.0}]
+
+            # TopMetal1 over the bus from the foot to Q2's centroid: the Metal4 bus alone put 10 Ohm in series with R1
+            top_strap $xt [lindex $LABEL(q2) 0] $by
         }
         y {
             if {$y_done} { error "y has two terminals" }
@@ -328,7 +353,7 @@ foreach terminal $terminals {
         }
         vref - r2a {
             riser $net $xt $yt 1 0.3 2
-            set LABEL($net) [list $xt [expr {$yt - $side * 0.25}]]
+            set LABEL($net) [list $xt [expr {$yt - $side * 0.25}] metal1]
         }
         default { error "unexpected terminal $net of the core row" }
     }
@@ -403,8 +428,8 @@ draw_channel $height
 # Ports: vref and r2a at R2's own heads, the others on their tracks
 foreach net $PORTS {
     if {[info exists LABEL($net)]} {
-        lassign $LABEL($net) lx ly
-        label_at $net metal1 $lx $ly
+        lassign $LABEL($net) lx ly layer
+        label_at $net $layer $lx $ly
     } elseif {[info exists track_of($net)]} {
         label_track $net
     } else {

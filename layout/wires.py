@@ -17,6 +17,11 @@ HEAD_OHM_UM = 35.0
 # Contact share of a head that the card leaves to the extraction (rqrc, taken off rz with postsim=1)
 CONTACT_OHM_UM = 4.5
 
+# Magic's rating of a head's contacts: 15 Ohm a cut (contact pc in the kit's extraction rules), and the
+# kit's rppd generator puts three cuts in a 1 um head
+CUT_OHMS = 15.0
+CUTS_PER_HEAD = {1.0: 3}
+
 # Chains as (name, unit l and w in um, first net, last net, count)
 CHAINS = [
     ("R1", (7.2, 1.0), "y", "q2", 6),
@@ -169,7 +174,7 @@ def report(extraction, chains=CHAINS):
         joins = sum(extraction.transfer([order[k][1]], [order[k + 1][0]], [order[k][1]])
                     for k in range(count - 1))
         rows[name] = (count * unit_ohms(length, width), joins, order[0][0], order[-1][1],
-                      2 * count * CONTACT_OHM_UM / width)
+                      2 * count * CONTACT_OHM_UM / width, 2 * count * CUT_OHMS / CUTS_PER_HEAD[width])
 
     nodes = extraction.nodes_of
     transfer = extraction.transfer
@@ -196,8 +201,8 @@ def report(extraction, chains=CHAINS):
         return transfer(npn("vbe", 1), [head], npn("vbe", 1)) + transfer([foot], npn("vss", 2), [foot])
 
     ends = {"R1": r1_ends, "R2": r2_ends, "Ra": ra_ends, "Rb": rb_ends}
-    return [(name, nominal, joins, ends[name](head, foot), contacts)
-            for name, (nominal, joins, head, foot, contacts) in rows.items()]
+    return [(name, nominal, joins, ends[name](head, foot), contacts, extracted)
+            for name, (nominal, joins, head, foot, contacts, extracted) in rows.items()]
 
 
 def with_temperature_coefficient(source, target):
@@ -219,12 +224,15 @@ def with_temperature_coefficient(source, target):
 def main(source, target):
     print(f"wires: reading {source}")
     extraction = Extraction(source)
-    print("wires: Ohm at 27 C; wiring is the joins and ends less the heads' contacts")
-    print(f"{'chain':6} {'nominal':>10} {'joins':>9} {'ends':>9} {'contacts':>9} {'wiring':>9} {'share':>8}")
-    for name, nominal, joins, ends, contacts in report(extraction):
-        wiring = joins + ends - contacts
-        print(f"{name:6} {nominal:10.0f} {joins:9.2f} {ends:9.2f} {contacts:9.2f} {wiring:9.2f} "
-              f"{100 * wiring / nominal:7.3f}%")
+    print("wires: Ohm at 27 C; metal is the joins and ends less the heads' contacts as Magic rates them,")
+    print("wires: excess is that rating less the contact share that the kit's card leaves to the extraction")
+    print(f"{'chain':6} {'nominal':>10} {'joins':>9} {'ends':>9} {'contacts':>9} {'metal':>9} {'share':>8}"
+          f" {'excess':>9} {'share':>8}")
+    for name, nominal, joins, ends, contacts, extracted in report(extraction):
+        metal = joins + ends - extracted
+        excess = extracted - contacts
+        print(f"{name:6} {nominal:10.0f} {joins:9.2f} {ends:9.2f} {extracted:9.2f} {metal:9.2f} "
+              f"{100 * metal / nominal:7.3f}% {excess:9.2f} {100 * excess / nominal:7.3f}%")
     count = with_temperature_coefficient(source, target)
     print(f"wires: tc1={WIRE_TC1} on {count} wire resistors in {target}")
 

@@ -15,7 +15,7 @@ R1_ONLY = [("R1", (7.2, 1.0), "y", "q2", 2)]
 
 
 def rows(path):
-    return {name: (joins, ends, contacts) for name, _, joins, ends, contacts in
+    return {name: (joins, ends, contacts) for name, _, joins, ends, contacts, _ in
             wires.report(wires.Extraction(path), R1_ONLY)}
 
 
