@@ -193,12 +193,16 @@ def report(extraction, chains=CHAINS):
         return (transfer(drains("vref"), [head], ["vref"]) + transfer([foot], ["r2a"], [foot])
                 + transfer(["r2b"], npn("r2b", 0), ["r2b"]))
 
-    # Ra and Rb: from Q3's collector to Ra, either side of Q3's base, Rb's foot to the emitters
+    # Ra and Rb meet where Q3's base taps off, and the tap carries only base current, so the join from
+    # Ra's foot to Rb's head is split at the tap
     def ra_ends(head, foot):
-        return transfer([head], npn("r2b", 0), [head]) + transfer([foot], npn("vbe", 1), [foot])
+        rb_head = rows["Rb"][2]
+        return (transfer([head], npn("r2b", 0), [head]) + transfer([foot], [rb_head], [foot])
+                - transfer([foot], [rb_head], npn("vbe", 1)))
 
     def rb_ends(head, foot):
-        return transfer(npn("vbe", 1), [head], npn("vbe", 1)) + transfer([foot], npn("vss", 2), [foot])
+        ra_foot = rows["Ra"][3]
+        return transfer([ra_foot], [head], npn("vbe", 1)) + transfer([foot], npn("vss", 2), [foot])
 
     ends = {"R1": r1_ends, "R2": r2_ends, "Ra": ra_ends, "Rb": rb_ends}
     return [(name, nominal, joins, ends[name](head, foot), contacts, extracted)
