@@ -228,3 +228,19 @@ Longer time steps in the supply and ramp benches
 ------------------------------------------------
 The supply bench now takes time steps of at most 100 ns instead of 20 ns: at tt and at four crossings (tt 125 C 3.0 V, slow_cold -40 C 3.6 V, fast_hot -40 C 3.0 V and 125 C 3.6 V) its supply and power-down currents and VREF moved by less than 0.01%, in half the time. The slow ramp of the ramp bench was tried with steps of at most 1 us instead of 200 ns; its figures at three crossings did not move, but in the CI run of commit b3e0c4f three of its twelve crossings stopped at 0.2 ms on a time step too small at node n of the injector (3.3 MOhm), so it went back to 200 ns.
 
+
+Wire in series with R1
+----------------------
+The first drawing of bgr_core joined R1's units by Metal3 hops through single vias and took y from the pair's gates. Its resistance extraction put 302 Ohm of wiring in series with R1 (2.61%) against 0.31% on R2, and tc at tt with the metal's temperature coefficient on each wire gave 38.3 ppm/C at code 17 instead of 2.46 ppm/C at code 32 (``make rc`` before the redraw, kept in doc/runs/rc_wiring_before.txt). R1 now sits between R2's halves with the same Metal1 joins and y is forced and sensed at R1's top head, which left 40.6 Ohm (0.35%), nearly all of it between R1's foot and Q2. That path now runs on a 4 um TopMetal1 strap from the foot to the centroid of Q2's tracks, with via arrays at both ends (4.7 Ohm of metal in series with R1, 0.044%, in doc/runs/rc_wiring.txt).
+
+npn terminals in the resistance extraction
+------------------------------------------
+Magic's resistance extraction does not place the terminals of the npn13G2 units. It ties every unit to the node of its net's label, so the first redraw's figure for R1's foot was the wire to the q2 label at the end of the channel, a wire that carries no current. The x and q2 ports are now labelled on their buses over the centroid of Q1's and Q2's tracks, where the units' current gathers, so the extraction measures the path that the current takes from R1's foot to Q2. The column tracks inside the array are still not in the figure.
+
+Contacts of the resistor heads
+------------------------------
+Magic rates a 1 um rppd head at 5.0 Ohm (three cuts at 15 Ohm), while the kit's card with postsim=1 leaves 4.5 Ohm to the extraction. The 0.5 Ohm difference appears at every head of R1, R2, Ra and Rb alike, 0.052% of R1 and of R2, so it cancels in R2/R1. layout/wires.py reports it apart from the metal.
+
+Small-signal benches on the transient fallback
+----------------------------------------------
+psrr, loop and noise found their operating point through ngspice's transient fallback at tt and at the crossings, so some nodes (k1 of the start-up cell, the open atest pin) were left where the transient stopped. benches/seeded.py now runs a first operating point, writes every net of it as the seed of a second run of the deck, and that run must converge by Newton or source stepping. The fallback is cut to 2 ns, and a run that reaches it gives no figure. A seed with only the named nets, as tc uses, failed Newton at 125 C, so the AC benches seed every net.
