@@ -40,7 +40,7 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 * Start Newton near the running core
 * With no guess, no stepping method and not the transient fallback found the operating point
 * at slow_cold once Q1 to Q3 became 112 unit instances.
-.nodeset v(vg)={vdd-1.1} v(vgo)={vdd-1.1} v(vref)=1.2 v(xdut.x)=0.75 v(xdut.y)=0.75 v(xdut.q2)=0.7 v(xdut.vcp)={vdd-1.6}
+.nodeset v(vg)={vdd-1.1} v(vgo)={vdd-1.1} v(vref)=1.2 v(xdut.x)=0.75 v(xdut.y)=0.75 v(xdut.q2)=0.7 v(xdut.vcp)={vdd-1.6} v(xdut.o1)={vdd-1.1}
 
 .control
 set num_threads=1

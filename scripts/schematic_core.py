@@ -13,6 +13,8 @@ R1_UNITS = 6
 R2_UNITS = 44
 RA_UNITS = 7
 RB_UNITS = 43
+RL_UNITS = 23
+RZ_UNITS = 9
 # npn array of the layout: 7 rows of 16 active units inside a ring of dummies
 ARRAY_ROWS = 7
 ARRAY_COLUMNS = 16
@@ -21,6 +23,10 @@ DUMMY_UNITS = (ARRAY_ROWS + 2) * (ARRAY_COLUMNS + 2) - Q1_UNITS - Q2_UNITS - Q3_
 # rppd units, w = 1 um
 CORE_UNIT = "w=1e-6 l=7.2e-6"
 DIVIDER_UNIT = "w=1e-6 l=50e-6"
+LOAD_UNIT = "w=0.5e-6 l=50e-6"
+
+# Miller capacitor, one cmim square, side in um
+CC_SIDE = 30.0
 
 
 def chain(prefix, count, top, bottom, params, comment):
@@ -92,17 +98,18 @@ def core():
     ]
 
     second = [
-        (p, "MPS", "l=8u w=8u", ["vdd", "o1", "vgo", "vdd"], "4x MPLB: 4 uA at zero systematic offset"),
+        (p, "MPS", "l=4u w=4u", ["vdd", "o1", "vgo", "vdd"],
+         "W/L 4x MPLB: 4 uA at zero systematic offset; L = 4u keeps o1's capacitance off the Rz pole"),
 
         (n, "MRL", "l=0.5u w=1u", ["rl", "pd_b", "vss", "vss"], "opens the load in power-down"),
-        ("cmim", "Cc", "w=30.0e-6 l=30.0e-6", ["vgo", "cz"], "Miller, about 1.35 pF"),
+        ("cmim", "Cc", f"w={CC_SIDE}e-6 l={CC_SIDE}e-6", ["vgo", "cz"], "Miller, about 1.35 pF"),
 
     ]
 
-    second += chain("RL", 23, "vgo", "rl", "w=0.5e-6 l=50e-6",
+    second += chain("RL", RL_UNITS, "vgo", "rl", LOAD_UNIT,
                     "590k load in 23 units. A load mirrored from vg latches the core at full current.")
-    second += chain("Rz", 7, "cz", "o1", "w=0.5e-6 l=50e-6",
-                    "180k nulling resistor, above 1/gm of MPS, so its zero leads the phase at the crossover")
+    second += chain("Rz", RZ_UNITS, "cz", "o1", LOAD_UNIT,
+                    "230k nulling resistor in 9 units, above 1/gm of MPS, so its zero leads the phase at the crossover")
 
     bias = [
         (p, "MPNB", "l=6u w=4.8u", ["vdd", "vg", "nb", "vdd"], "0.2 unit, 1 uA, uncascoded so nb rises with the kick"),
