@@ -190,6 +190,14 @@ Op-amp offset against the design target
 ---------------------------------------
 With one group's mismatch on at a time (scripts/mismatch_groups.py, 40 samples at tt on the schematic), the PMOS loads, the NMOS sinks and the input pair give 0.33, 0.31 and 0.28 mV of offset sigma, and the rest of the op-amp almost nothing. Three attempts at the 0.4 mV target followed, each over 100 samples (doc/runs/offset_attempts.txt). Longer sinks alone gave 0.409 mV. Longer sinks and loads needed a larger Miller capacitor for the mirror pole of the loads, and gave 0.338 and 0.331 mV on the schematic and 0.387 mV on the extracted core. That capacitor took 3 to 5 dB off PSRR at 10 kHz, down to 40.75 dB at slow_cold, 125 C, 3.0 V, so the attempt was not taken. A Miller capacitor above 30 um a side must be drawn as several squares, because Magic's generator stops there. MPS scaled with longer loads lost its gm and the phase margin (20 to 29 deg), and loads narrower than 2 um gain nothing, because the kit's width sigma is absolute.
 
+Loop margin at the crossings and the second offset attempt
+----------------------------------------------------------
+The first cut's loop had 47.0 deg on the schematic and 44.4 deg on the extracted core at fast_hot, 125 C, 3.0 V, against a design target of 55 deg at every corner and crossing (row loop_pm_crossings). A larger nulling resistor alone raised the hot margin but took the crossover up to the pole that Rz forms with o1, so the cold crossings at 3.6 V fell to 54 deg. Most of o1's capacitance was MPS's 64 um2 gate. MPS at a shorter L with the same W/L, 4 times that of MPLB, keeps its current and the zero systematic offset and moves that pole out. With MPS at 4/4 um and Rz of 9 units the lowest margin over tt, ss, ff, fs, sf, slow_cold and fast_hot at the crossings was 62.6 deg on the schematic, the crossover at slow_cold 873 kHz, and PSRR at 10 kHz rose by 1.4 dB.
+
+That margin then paid for the offset. Sinks of 10/50 um (MNB a whole sink at 2 uA, MNV 5/50 um), loads of 2/12 um, MPS at 2/3 um and Rz of 11 units gave 0.454 mV of offset sigma over 100 samples at tt on the schematic, against 0.609 mV for the first cut on the same draw, with at least 55.5 deg and 43.3 dB at every corner and crossing. The Miller capacitor stays at 30 um a side, so PSRR keeps its margin. Loads of 2/14 um lost the margin (43.1 deg at fast_hot, 125 C, 3.0 V) to their mirror pole. The runs are recorded in doc/runs/offset_attempts.txt.
+
+The loop bench now seeds o1 and, where source stepping fails, falls back to a ramped transient operating point as the psrr bench does. One crossing at -40 C still finds no operating point, and which one moves with the sizes. The stepping stops on a singular matrix at the open base of a dummy npn unit. A .nodeset on the op-amp's inner nets converges there, but those nets are not labelled in the drawn core.
+
 Model of VREF(T)
 ----------------
 The notes below were met while the Python model and its block benches were built (``signoff sim signoff/bandgap.toml model``).

@@ -14,7 +14,7 @@ R2_UNITS = 44
 RA_UNITS = 7
 RB_UNITS = 43
 RL_UNITS = 23
-RZ_UNITS = 9
+RZ_UNITS = 11
 # npn array of the layout: 7 rows of 16 active units inside a ring of dummies
 ARRAY_ROWS = 7
 ARRAY_COLUMNS = 16
@@ -89,17 +89,18 @@ def core():
     ]
 
     fold = [
-        (p, "MPLA", "l=8u w=2u", ["vdd", "da", "da", "vdd"], "2/8 at 1 uA: low gm/Id, 0.13 mV at the input; longer L puts the mirror pole at the crossover"),
-        (p, "MPLB", "l=8u w=2u", ["vdd", "da", "o1", "vdd"], None),
+        (p, "MPLA", "l=12u w=2u", ["vdd", "da", "da", "vdd"],
+         "2/12 at 1 uA: low gm/Id for offset; a longer L puts the mirror pole at the crossover"),
+        (p, "MPLB", "l=12u w=2u", ["vdd", "da", "o1", "vdd"], None),
         (n, "MNCA", "l=1u w=4u", ["da", "ncas", "fa", "vss"], "4/1 fold cascode, low VGS"),
         (n, "MNCB", "l=1u w=4u", ["o1", "ncas", "fb", "vss"], None),
-        (n, "MNSA", "l=30u w=10u", ["fa", "nb", "vss", "vss"], "10/30 sink 2 uA: low gm/Id and 300 um2, 0.2 mV at the input"),
-        (n, "MNSB", "l=30u w=10u", ["fb", "nb", "vss", "vss"], None),
+        (n, "MNSA", "l=50u w=10u", ["fa", "nb", "vss", "vss"], "10/50 sink 2 uA: low gm/Id and 500 um2, L at the hv limit"),
+        (n, "MNSB", "l=50u w=10u", ["fb", "nb", "vss", "vss"], None),
     ]
 
     second = [
-        (p, "MPS", "l=4u w=4u", ["vdd", "o1", "vgo", "vdd"],
-         "W/L 4x MPLB: 4 uA at zero systematic offset; L = 4u keeps o1's capacitance off the Rz pole"),
+        (p, "MPS", "l=3u w=2u", ["vdd", "o1", "vgo", "vdd"],
+         "W/L 4x MPLB: 4 uA at zero systematic offset; short L keeps o1's capacitance off the Rz pole"),
 
         (n, "MRL", "l=0.5u w=1u", ["rl", "pd_b", "vss", "vss"], "opens the load in power-down"),
         ("cmim", "Cc", f"w={CC_SIDE}e-6 l={CC_SIDE}e-6", ["vgo", "cz"], "Miller, about 1.35 pF"),
@@ -109,14 +110,14 @@ def core():
     second += chain("RL", RL_UNITS, "vgo", "rl", LOAD_UNIT,
                     "590k load in 23 units. A load mirrored from vg latches the core at full current.")
     second += chain("Rz", RZ_UNITS, "cz", "o1", LOAD_UNIT,
-                    "230k nulling resistor in 9 units, above 1/gm of MPS, so its zero leads the phase at the crossover")
+                    "283k nulling resistor in 11 units, above 1/gm of MPS, so its zero leads the phase at the crossover")
 
     bias = [
-        (p, "MPNB", "l=6u w=4.8u", ["vdd", "vg", "nb", "vdd"], "0.2 unit, 1 uA, uncascoded so nb rises with the kick"),
-        (n, "MNB", "l=30u w=5u", ["nb", "nb", "vss", "vss"], "half of a sink"),
+        (p, "MPNB", "l=6u w=9.6u", ["vdd", "vg", "nb", "vdd"], "0.4 unit, 2 uA, uncascoded so nb rises with the kick"),
+        (n, "MNB", "l=50u w=10u", ["nb", "nb", "vss", "vss"], "a whole sink at 2 uA"),
         (p, "MPNC", "l=6u w=4.8u", ["vdd", "vg", "ncas", "vdd"], None),
         (n, "MNNC", "l=24u w=1u", ["ncas", "ncas", "vss", "vss"], "1/24 at 1 uA: ncas 1.36 V, sinks keep 0.55 V"),
-        (n, "MNV", "l=30u w=5u", ["vcp", "nb", "vss", "vss"], None),
+        (n, "MNV", "l=50u w=5u", ["vcp", "nb", "vss", "vss"], "half of a sink, 1 uA"),
         (p, "MPV", "l=8u w=1u", ["vdd", "vcp", "vcp", "vdd"], "1/8 at 1 uA: vcp 1.45 V below vdd"),
     ]
 
