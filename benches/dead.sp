@@ -73,6 +73,9 @@ let band = abs(v(vref) - dead_vref_v) - 1e-3 * dead_vref_v
 meas tran enter_s when band=0 fall=last > /dev/null
 let dead_settle_us = enter_s * 1e6
 echo "dead_settle_us = $&dead_settle_us"
+
+* Peak of VREF after the release
+meas tran dead_peak_v max v(vref) from=0 to=40u
 .endc
 
 .end

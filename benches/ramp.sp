@@ -50,6 +50,7 @@ if enter_slow_s > 1m
   let ramp_slow_us = (enter_slow_s - 1m) * 1e6
 end
 echo "ramp_slow_us = $&ramp_slow_us"
+meas tran ramp_slow_peak_v max v(vref) from=0 to=1.04m
 
 echo ramp: vdd from 0 V in 1 us
 alterparam ramp=1u
@@ -63,6 +64,7 @@ if enter_fast_s > 1u
   let ramp_fast_us = (enter_fast_s - 1u) * 1e6
 end
 echo "ramp_fast_us = $&ramp_fast_us"
+meas tran ramp_fast_peak_v max v(vref) from=0 to=41u
 .endc
 
 .end

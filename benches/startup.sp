@@ -54,6 +54,9 @@ let band = abs(v(vref) - vref_final_v) - 1e-3 * vref_final_v
 meas tran enter_s when band=0 fall=last > /dev/null
 let settle_us = (enter_s - edge_s) * 1e6
 echo "settle_us = $&settle_us"
+
+* Peak of VREF after the edge
+meas tran vref_peak_v max v(vref) from=$&edge_s to=40u
 .endc
 
 .end
