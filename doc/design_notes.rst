@@ -238,31 +238,35 @@ VREF overshot to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable ed
 
 The kicker now has two senses and a preset for the second stage.
 
-| Device | Size (W/L, um) | Function |
-|---|---|---|
-| MS2, MNS2 | 6/6, 1/8 | uncascoded sense s2, a quarter unit against the sink ratio of s |
-| MK5 to MK8 | 1/0.5 | NOR of s2 and pd, gives kg |
-| MKG | 0.5/10 | kicks vg, now on kg instead of k |
-| MKC | 0.5/10 | kicks vcp, still on k from the cascoded sense |
-| MKD | 8/8 | diode copy of MPS, joined to o1 through MKO while s2 is low |
-| MKP | 0.5/15 | sinks about two thirds of the kick current from o1 while kg is high |
-| MKO | 1/2 | now between MKD and o1, gated by s2 |
+========== ============== ====================================================================
+Device     Size (W/L, um) Function
+========== ============== ====================================================================
+MS2, MNS2  6/6, 1/8       uncascoded sense s2, a quarter unit against the sink ratio of s
+MK5 to MK8 1/0.5          NOR of s2 and pd, gives kg
+MKG        0.5/10         kicks vg, now on kg instead of k
+MKC        0.5/10         kicks vcp, still on k from the cascoded sense
+MKD        8/8            diode copy of MPS, joined to o1 through MKO while s2 is low
+MKP        0.5/15         sinks about two thirds of the kick current from o1 while kg is high
+MKO        1/2            now between MKD and o1, gated by s2
+========== ============== ====================================================================
 
-A vcp re-kick no longer moves vg, because vg is kicked only while the uncascoded leg is below its sink. While vg is kicked, o1 sits where MPS mirrors the current of MKP, close to the current that RL draws, and o1 is left there at the release. The op-amp then only trims o1 instead of slewing it over 1.2 V. The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. An MKP as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A weaker MKP (0.5/20 um) gave peaks up to 1.70 V. A strong switch in place of MKO, driven by an inverter from kg, removed the peaks at every crossing tried but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current.
+A vcp re-kick no longer moves vg, because vg is kicked only while the uncascoded leg is below its sink. While vg is kicked, o1 sits where MPS mirrors the current of MKP, near its running value, and o1 is left there at the release. The op-amp then only trims o1 instead of slewing it over 1.2 V. The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. An MKP as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A weaker MKP (0.5/20 um) gave peaks up to 1.70 V. A strong switch in place of MKO, driven by an inverter from kg, removed the peaks at every crossing tried but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current.
 
 The table gives the worst figure of each corner over its own run and the four crossings (``signoff sim signoff/bandgap.toml BENCH --corner C --schematic -j 3``, run folders build/start_runs/fix_BENCH_C, with ``--at temp=-40,125 --at vdd=3.0,3.6`` in fix_BENCH_C_x). Peaks before the change are from the same benches on the previous cell (build/start_runs/base_BENCH_C, crossings only).
 
-| Figure | tt | slow_cold | fast_hot | Before, worst |
-|---|---|---|---|---|
-| VREF peak after the enable edge (V) | 1.441 | 1.398 | 1.480 | 3.165 |
-| Settling after the enable edge (us) | 5.41 | 5.88 | 4.91 | 6.07 |
-| VREF peak out of the dead core (V) | 1.197 | 1.206 | 1.194 | 2.981 |
-| Settling out of the dead core (us) | 7.89 | 9.93 | 7.20 | 7.32 |
-| VREF peak, 1 ms supply ramp (V) | 1.214 | 1.220 | 1.209 | 1.214 at tt |
-| VREF peak, 1 us supply ramp (V) | 2.382 | 2.276 | 2.451 | 3.032 at tt |
+====================================== ===== ========= ======== =============
+Figure                                 tt    slow_cold fast_hot Before, worst
+====================================== ===== ========= ======== =============
+VREF peak after the enable edge (V)    1.441 1.398     1.480    3.165
+Settling after the enable edge (us)    5.41  5.88      4.91     6.07
+VREF peak out of the dead core (V)     1.197 1.206     1.194    2.981
+Settling out of the dead core (us)     7.89  9.93      7.20     7.32
+VREF peak, 1 ms supply ramp (V)        1.214 1.220     1.209    1.214 at tt
+VREF peak, 1 us supply ramp (V)        2.382 2.276     2.451    3.032 at tt
+====================================== ===== ========= ======== =============
 
 The 1.32 V limit is still missed after the enable edge at 125 C and 3.6 V, and after a 1 us supply ramp at every corner, and these rows are listed as pending. The dead core now takes up to 9.93 us at slow_cold, 125 C, 3.0 V, against the 10 us limit, where it took 7.32 us before. At the typical corner VREF settles in 4.55 us from the enable edge, and the design targets of 3 us at tt and 5 us elsewhere are missed.
 
-The supply current at tt on the extracted core is 30.7 uA and at most 39.7 uA over the crossings of tt (build/start_runs/fix_supply_tt), against 30.0 uA in the CI run of commit 38f798b, because MS2 adds an eighth of a unit. With the planted fault startup_sink_unit the same row reads 170.8 uA, so the fault is still caught.
+The supply current at tt on the extracted core is 30.7 uA and at most 39.7 uA over the crossings of tt (build/start_runs/fix_supply_tt), against 30.0 uA in the CI run of commit 38f798b, because MS2 adds an eighth of a unit. With the planted fault startup_sink_unit the same row reads 170.8 uA (``signoff run --only faults`` on a copy of the configuration that holds this fault alone, build/start_runs/fault_sink), so the fault is still caught.
 
 Both senses sit close to vdd while the core runs (psrr bench, ``sense_headroom_v`` and ``sense2_headroom_v``): 0.075 V to 0.119 V for s and 0.058 V to 0.096 V for s2 over the three corners and their crossings. The rows on these figures allow 0.2 V. At fast_hot, 125 C, 3.6 V, sinks 1.5 times their size give 0.228 V and 0.180 V, and s trips at 1.75 times.
