@@ -40,7 +40,6 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xdut.vg) v(xdut.xmacro.xstartup.s) v(xdut.xmacro.xstartup.k)
-save v(xdut.xmacro.xstartup.s2) v(xdut.xmacro.xstartup.kg)
 
 echo psrr: operating point
 * Where Newton and source stepping fail, ngspice's transient fallback ramps the sources up over
@@ -58,13 +57,9 @@ end
 
 * Show the kicker off in the running core
 let sense_headroom_v = v(vdd) - v(xdut.xmacro.xstartup.s)
-let sense2_headroom_v = v(vdd) - v(xdut.xmacro.xstartup.s2)
 let kick_v = v(xdut.xmacro.xstartup.k)
-let kick2_v = v(xdut.xmacro.xstartup.kg)
 echo "sense_headroom_v = $&sense_headroom_v"
-echo "sense2_headroom_v = $&sense2_headroom_v"
 echo "kick_v = $&kick_v"
-echo "kick2_v = $&kick2_v"
 
 echo psrr: ac sweep on vdd
 * Reset first, because an analysis that follows a ramped transient fallback in the same circuit

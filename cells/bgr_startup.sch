@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Start-up kicker} -400 -420 0 0 0.4 0.4 {}
-T {MS and its cascode MCS copy one leg of the core mirror, and MNS sinks half of what MS alone would carry at vg, through MR and MND, so both currents follow vg together. While the core runs s and s2 sit near vdd and k and kg stay low.} -400 -360 0 0 0.2 0.2 {}
-T {A dead core leaves vg at vdd. The weak leg MW1 and MW2 then keeps MND on, s and s2 fall, kg pulls vg down until the uncascoded leg MS2 outruns its sink, and k pulls vcp down until the cascoded leg outruns its own. A core whose cascode gate vcp is still near vdd also keeps s low, because MCS then starves the sensed leg. In power-down MNP and MNP2 hold s and s2 low, k and kg are held low by pd and the cell draws only leakage.} -400 -330 0 0 0.2 0.2 {}
+T {MS and its cascode MCS copy one leg of the core mirror, and MNS sinks half of what MS alone would carry at vg, through MR and MND, so both currents follow vg together. While the core runs s sits near vdd and k stays low.} -400 -360 0 0 0.2 0.2 {}
+T {A dead core leaves vg at vdd. The weak leg MW1 and MW2 then keeps MND on, s falls and k pulls vg and vcp down until the cascoded leg outruns the sink. A core whose cascode gate vcp is still near vdd also keeps s low, because MCS then starves the sensed leg. In power-down MNP holds s low, k is held low by pd and the cell draws only leakage.} -400 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -200 0 0 {name=p3 lab=vg}
@@ -114,10 +114,10 @@ T {W/L 1/0.5: as MK3} 2850 180 0 0 0.2 0.2 {}
 T {Kickers} 0 1020 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MKG l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 1 {name=l53 sig_type=std_logic lab=vg}
-C {lab_pin.sym} -20 1140 0 0 {name=l54 sig_type=std_logic lab=kg}
+C {lab_pin.sym} -20 1140 0 0 {name=l54 sig_type=std_logic lab=k}
 C {lab_pin.sym} 20 1170 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1140 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W/L 0.5/10: about 15 uA on kg, so vg falls by a few V/us and the uncascoded sense releases it near its threshold} 50 1120 0 0 0.2 0.2 {}
+T {W/L 0.5/10: about 15 uA, so vg falls by a few V/us and the sense releases it near its threshold} 50 1120 0 0 0.2 0.2 {}
 T {A 1/1 device (260 uA) overdrove vg and the Miller capacitor, and the loop kept collapsing and re-kicking at -40 C.} 50 1150 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1140 0 0 {name=MKC l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -125,14 +125,14 @@ C {lab_pin.sym} 720 1110 0 1 {name=l57 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 680 1140 0 0 {name=l58 sig_type=std_logic lab=k}
 C {lab_pin.sym} 720 1170 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1140 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {W/L 0.5/10: as MKG but on k, opens the cascodes until the cascoded leg outruns its sink} 750 1120 0 0 0.2 0.2 {}
+T {W/L 0.5/10: as MKG, opens the cascodes together with the mirror} 750 1120 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1140 0 0 {name=MKO l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1110 0 1 {name=l67 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1380 1140 0 0 {name=l68 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1420 1110 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1140 0 0 {name=l68 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1420 1140 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {W/L 1/2: joins o1 to the diode MKD while s2 is low. While the core runs s2 sits near vdd, and the length keeps the leakage into o1 from moving VREF at 125 C.} 1450 1120 0 0 0.2 0.2 {}
+T {W/L 1/2: holds the op-amp's o1 at vdd while s is low, so its second stage cannot hold vg up against the kick. Without it a dead core with k on was a DC solution. While the core runs s sits up to 0.12 V below vdd, and the length keeps the leakage into o1 from moving VREF at 125 C.} 1450 1120 0 0 0.2 0.2 {}
 
 C {capa.sym} 1400 1140 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1400 1110 0 1 {name=l61 sig_type=std_logic lab=vg}
@@ -157,68 +157,3 @@ C {lab_pin.sym} 720 1570 0 1 {name=l73 sig_type=std_logic lab=s}
 C {lab_pin.sym} 720 1540 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {W/L 8/1 as MC1: the sensed leg sees the core's cascode bias, so the kick holds until the cascodes conduct} 750 1520 0 0 0.2 0.2 {}
 T {With an uncascoded sense the kick ended as soon as vg fell below vdd by a threshold. From a dead core with the Miller capacitor charged, vcp then stayed near vdd and the core crawled for 12 us.} 750 1550 0 0 0.2 0.2 {}
-
-T {Second stage preset} 3500 -120 0 0 0.3 0.3 {}
-T {While vg is kicked, MKP draws a current like the kick's from o1 and MKD returns it, so o1 sits where MPS sources about that current. o1 is left there at the release, and vg no longer sags through RL while the op-amp slews o1 down from vdd. That sag made VREF overshoot to 2 V to 3 V.} 3500 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=MKD l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3480 0 0 0 {name=l76 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 3520 30 0 1 {name=l77 sig_type=std_logic lab=d}
-C {lab_pin.sym} 3520 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {W/L 8/8 as MPS: a diode through MKO, so MPS mirrors its current} 3550 -20 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 200 0 0 {name=MKP l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 170 0 1 {name=l79 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 3480 200 0 0 {name=l80 sig_type=std_logic lab=kg}
-C {lab_pin.sym} 3520 230 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3520 200 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {W/L 0.5/15: two thirds of MKG. As strong as MKG, it left a dead core at -40 C stuck near half current.} 3550 180 0 0 0.2 0.2 {}
-
-T {Uncascoded sense} 4200 -120 0 0 0.3 0.3 {}
-T {MS2 and MNS2 compare a quarter unit with the same sink ratio as s, but without the cascode. Only this sense kicks vg, so a re-kick of vcp while the cascodes recover no longer pulls vg below its running value.} 4200 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 0 0 0 {name=MS2 l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4180 0 0 0 {name=l84 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 4220 30 0 1 {name=l85 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 4220 0 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {W/L 6/6: a quarter unit, as MR} 4250 -20 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 200 0 0 {name=MNS2 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 170 0 1 {name=l87 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 4180 200 0 0 {name=l88 sig_type=std_logic lab=r}
-C {lab_pin.sym} 4220 230 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 200 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {W/L 1/8: half of MND, so s2 trips at the ratio of s} 4250 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 400 0 0 {name=MNP2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 370 0 1 {name=l91 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 4180 400 0 0 {name=l92 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 4220 430 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 400 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {W/L 1/0.5: as MNP} 4250 380 0 0 0.2 0.2 {}
-
-T {NOR of s2 and pd} 4900 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4900 0 0 0 {name=MK5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -30 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4880 0 0 0 {name=l96 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 4920 30 0 1 {name=l97 sig_type=std_logic lab=kg1}
-C {lab_pin.sym} 4920 0 0 1 {name=l98 sig_type=std_logic lab=vdd}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 4900 200 0 0 {name=MK6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 170 0 1 {name=l99 sig_type=std_logic lab=kg1}
-C {lab_pin.sym} 4880 200 0 0 {name=l100 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 4920 230 0 1 {name=l101 sig_type=std_logic lab=kg}
-C {lab_pin.sym} 4920 200 0 1 {name=l102 sig_type=std_logic lab=vdd}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 5600 0 0 0 {name=MK7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 -30 0 1 {name=l103 sig_type=std_logic lab=kg}
-C {lab_pin.sym} 5580 0 0 0 {name=l104 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 5620 30 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5620 0 0 1 {name=l106 sig_type=std_logic lab=vss}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 5600 200 0 0 {name=MK8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 170 0 1 {name=l107 sig_type=std_logic lab=kg}
-C {lab_pin.sym} 5580 200 0 0 {name=l108 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 5620 230 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5620 200 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {W/L 1/0.5: MK5 to MK8 as MK1 to MK4} 5650 180 0 0 0.2 0.2 {}

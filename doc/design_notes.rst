@@ -231,42 +231,25 @@ The supply bench now takes time steps of at most 100 ns instead of 20 ns: at tt 
 
 Start-up overshoot
 ------------------
-VREF overshot to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable edge, and to 3.0 V out of the dead core. The kick itself left vg near its running value. The overshoot came after it, for two reasons.
+VREF overshoots to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable edge, and to 3.0 V out of the dead core (``signoff sim signoff/bandgap.toml startup`` and ``dead`` on the schematic, run folders build/start_runs/base_BENCH_C). The kick itself leaves vg near its running value. The overshoot comes after it, for two reasons.
 
-- MKO held o1 at vdd for as long as s was low, so MPS sourced nothing, and RL drained vg at about 1 V/us while the op-amp slewed o1 down from vdd. Its folded stage pulls o1 down with the current of its sinks, whose gate nb charges slowly, so o1 reached its running value only after vg had fallen 0.3 V to 0.7 V below its own and the mirror carried two to four times I_PTAT. VREF then had to discharge 5 pF through R2 and Q3, which is most of the 0.1% settling.
-- After the release vcp rose toward vdd until nb caught up, MCS starved the sensed leg, and the kicker fired again. Each of these kicks pulled vg down by another 50 mV to 100 mV and put o1 back at vdd.
+- MKO holds o1 at vdd for as long as s is low, so MPS sources nothing, and RL drains vg at about 1 V/us while the op-amp slews o1 down from vdd. Its folded stage pulls o1 down with the current of its sinks, whose gate nb charges slowly, so o1 reaches its running value only after vg has fallen 0.3 V to 0.7 V below its own and the mirror carries two to four times I_PTAT. VREF then discharges its 5 pF through R2 and Q3, which is most of the 0.1% settling.
+- After the release vcp rises toward vdd until nb catches up, MCS starves the sensed leg, and the kicker fires again. Each of these kicks pulls vg down by another 50 mV to 100 mV and puts o1 back at vdd.
 
-The kicker now has two senses and a preset for the second stage.
+A reworked kicker was built and is kept in commit 87f358a of this branch, but not in the cell. It kicks vg only from a second, uncascoded sense (MS2 6/6 um against MNS2 1/8 um, with its own NOR), so a vcp re-kick no longer moves vg, and while vg is kicked it presets o1 through a diode copy of MPS (MKD 8/8 um, joined to o1 through MKO) that carries the current of a 0.5/15 um NMOS on the kick. o1 is left near its running value at the release.
 
-========== ============== ====================================================================
-Device     Size (W/L, um) Function
-========== ============== ====================================================================
-MS2, MNS2  6/6, 1/8       uncascoded sense s2, a quarter unit against the sink ratio of s
-MK5 to MK8 1/0.5          NOR of s2 and pd, gives kg
-MKG        0.5/10         kicks vg, now on kg instead of k
-MKC        0.5/10         kicks vcp, still on k from the cascoded sense
-MKD        8/8            diode copy of MPS, joined to o1 through MKO while s2 is low
-MKP        0.5/15         sinks about two thirds of the kick current from o1 while kg is high
-MKO        1/2            now between MKD and o1, gated by s2
-========== ============== ====================================================================
+============================================ =============== ==============
+Worst figure over the corners and crossings  Present cell    Reworked kicker
+============================================ =============== ==============
+VREF peak after the enable edge (V)          3.165           1.480
+Settling after the enable edge (us)          6.07            5.88
+VREF peak out of the dead core (V)           2.981           1.206
+Settling out of the dead core (us)           7.32            9.93
+VREF peak, 1 us supply ramp, tt (V)          3.032           2.382
+============================================ =============== ==============
 
-A vcp re-kick no longer moves vg, because vg is kicked only while the uncascoded leg is below its sink. While vg is kicked, o1 sits where MPS mirrors the current of MKP, near its running value, and o1 is left there at the release. The op-amp then only trims o1 instead of slewing it over 1.2 V. The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. An MKP as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A weaker MKP (0.5/20 um) gave peaks up to 1.70 V. A strong switch in place of MKO, driven by an inverter from kg, removed the peaks at every crossing tried but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current.
+The figures are on the schematic at the three corners and their crossings (build/start_runs/base_BENCH_C and fix_BENCH_C). On the extracted core the reworked kicker started the dead core in 10.82 us at slow_cold, 125 C, 3.0 V (build/start_runs/ext_dead_slow_cold), and in 10.02 us with a 0.5/20 um preset sink, against the 10 us row, so it was not taken. It still left 1.44 V to 1.48 V at 125 C and 3.6 V after the enable edge and up to 2.45 V after a 1 us supply ramp.
 
-The table gives the worst figure of each corner over its own run and the four crossings (``signoff sim signoff/bandgap.toml BENCH --corner C --schematic -j 3``, run folders build/start_runs/fix_BENCH_C, with ``--at temp=-40,125 --at vdd=3.0,3.6`` in fix_BENCH_C_x). Peaks before the change are from the same benches on the previous cell (build/start_runs/base_BENCH_C, crossings only).
+The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. A preset sink as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A switch in place of MKO that is driven by an inverter from the kick removed the peaks at every crossing tried, but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current. The next step is a faster first stage during start-up (its sinks biased from the kicker, which needs nb as a port of bgr_core) or a preset of o1 that tracks RL.
 
-====================================== ===== ========= ======== =============
-Figure                                 tt    slow_cold fast_hot Before, worst
-====================================== ===== ========= ======== =============
-VREF peak after the enable edge (V)    1.441 1.398     1.480    3.165
-Settling after the enable edge (us)    5.41  5.88      4.91     6.07
-VREF peak out of the dead core (V)     1.197 1.206     1.194    2.981
-Settling out of the dead core (us)     7.89  9.93      7.20     7.32
-VREF peak, 1 ms supply ramp (V)        1.214 1.220     1.209    1.214 at tt
-VREF peak, 1 us supply ramp (V)        2.382 2.276     2.451    3.032 at tt
-====================================== ===== ========= ======== =============
-
-The 1.32 V limit is still missed after the enable edge at 125 C and 3.6 V, and after a 1 us supply ramp at every corner, and these rows are listed as pending. The dead core now takes up to 9.93 us at slow_cold, 125 C, 3.0 V, against the 10 us limit, where it took 7.32 us before. At the typical corner VREF settles in 4.55 us from the enable edge, and the design targets of 3 us at tt and 5 us elsewhere are missed.
-
-The supply current at tt on the extracted core is 30.7 uA and at most 39.7 uA over the crossings of tt (build/start_runs/fix_supply_tt), against 30.0 uA in the CI run of commit 38f798b, because MS2 adds an eighth of a unit. With the planted fault startup_sink_unit the same row reads 170.8 uA (``signoff run --only faults`` on a copy of the configuration that holds this fault alone, build/start_runs/fault_sink), so the fault is still caught.
-
-Both senses sit close to vdd while the core runs (psrr bench, ``sense_headroom_v`` and ``sense2_headroom_v``): 0.075 V to 0.119 V for s and 0.058 V to 0.096 V for s2 over the three corners and their crossings. The rows on these figures allow 0.2 V. At fast_hot, 125 C, 3.6 V, sinks 1.5 times their size give 0.228 V and 0.180 V, and s trips at 1.75 times.
+The kicker's sense sits 0.075 V to 0.119 V below vdd while the core runs (psrr bench, ``sense_headroom_v``, at the three corners and their crossings). Its rows allow 0.2 V. At fast_hot, 125 C, 3.6 V, a sink (MNS) 1.5 times its size gives 0.228 V, and at 1.75 times s falls 0.63 V below vdd and the kicker moves VREF by 68 mV (scratch operating points of the psrr deck of build/start_runs/base_psrr_fast_hot).

@@ -25,7 +25,7 @@ Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_c
 | Leaf (cells/) | Function |
 |---|---|
 | bgr_core | Q1, Q2 and Q3 as 12, 96 and 4 unit npn13G2 (1:8), Q3 as a VBE multiplier, R1 and the fixed part of R2 from one rppd unit, cascoded PMOS mirror legs, folded two-stage Miller op-amp with a 648 um2 input pair and an rppd load, power-down switches; drawn |
-| bgr_startup | pulls vcp down while a cascoded unit copy of I_PTAT is below half an uncascoded copy, and pulls vg down while an uncascoded quarter copy is below its own half, presetting the op-amp's first-stage output o1 so that MPS carries about the kick current; makes pd_b |
+| bgr_startup | pulls vg and vcp down, and holds the op-amp's first-stage output o1 at vdd, while a cascoded unit copy of I_PTAT is below half an uncascoded copy; makes pd_b |
 | bgr_inject | Ia into X above a knee where a mirrored 1/32 of I_PTAT meets VBE across R3 (npn13G2 clamp and PMOS mirror); comp_off steers Ia to vss |
 | bgr_extract | Ib out of Q2 below a knee where a mirrored 1/24 of I_PTAT meets VBE across R4 (replica-gated NMOS); comp_off feeds Ib from vdd |
 | bgr_trim | six binary rppd segments of R2, each shorted by an hv NMOS switch |
