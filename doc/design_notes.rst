@@ -252,3 +252,28 @@ Magic rates a 1 um rppd head at 5.0 Ohm (three cuts at 15 Ohm), while the kit's 
 Small-signal benches on the transient fallback
 ----------------------------------------------
 psrr, loop and noise found their operating point through ngspice's transient fallback at tt and at the crossings, so some nodes (k1 of the start-up cell, the open atest pin) were left where the transient stopped. benches/seeded.py now runs a first operating point, writes every net of it as the seed of a second run of the deck, and that run must converge by Newton or source stepping. The fallback is cut to 2 ns, and a run that reaches it gives no figure. A seed with only the named nets, as tc uses, failed Newton at 125 C, so the AC benches seed every net.
+
+Start-up overshoot
+------------------
+VREF overshoots to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable edge, and to 3.0 V out of the dead core (``signoff sim signoff/bandgap.toml startup`` and ``dead`` on the schematic, run folders build/start_runs/base_BENCH_C). The kick itself leaves vg near its running value. The overshoot comes after it, for two reasons.
+
+- MKO holds o1 at vdd for as long as s is low, so MPS sources nothing, and RL drains vg at about 1 V/us while the op-amp slews o1 down from vdd. Its folded stage pulls o1 down with the current of its sinks, whose gate nb charges slowly, so o1 reaches its running value only after vg has fallen 0.3 V to 0.7 V below its own and the mirror carries two to four times I_PTAT. VREF then discharges its 5 pF through R2 and Q3, which is most of the 0.1% settling.
+- After the release vcp rises toward vdd until nb catches up, MCS starves the sensed leg, and the kicker fires again. Each of these kicks pulls vg down by another 50 mV to 100 mV and puts o1 back at vdd.
+
+A reworked kicker was built and is kept in commit 87f358a, but not in the cell. It kicks vg only from a second, uncascoded sense (MS2 6/6 um against MNS2 1/8 um, with its own NOR), so a vcp re-kick no longer moves vg, and while vg is kicked it presets o1 through a diode copy of MPS (MKD 8/8 um, joined to o1 through MKO) that carries the current of a 0.5/15 um NMOS on the kick. o1 is left near its running value at the release.
+
+============================================ =============== ==============
+Worst figure over the corners and crossings  Present cell    Reworked kicker
+============================================ =============== ==============
+VREF peak after the enable edge (V)          3.165           1.480
+Settling after the enable edge (us)          6.07            5.88
+VREF peak out of the dead core (V)           2.981           1.206
+Settling out of the dead core (us)           7.32            9.93
+VREF peak, 1 us supply ramp, tt (V)          3.032           2.382
+============================================ =============== ==============
+
+The figures are on the schematic at the three corners and their crossings (build/start_runs/base_BENCH_C and fix_BENCH_C). On the extracted core the reworked kicker started the dead core in 10.82 us at slow_cold, 125 C, 3.0 V (build/start_runs/ext_dead_slow_cold), and in 10.02 us with a 0.5/20 um preset sink, against the 10 us row, so it was not taken. It still left 1.44 V to 1.48 V at 125 C and 3.6 V after the enable edge and up to 2.45 V after a 1 us supply ramp.
+
+The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. A preset sink as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A switch in place of MKO that is driven by an inverter from the kick removed the peaks at every crossing tried, but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current. The next step is a faster first stage during start-up (its sinks biased from the kicker, which needs nb as a port of bgr_core) or a preset of o1 that tracks RL.
+
+The kicker's sense sits 0.075 V to 0.119 V below vdd while the core runs (psrr bench, ``sense_headroom_v``, at the three corners and their crossings). Its rows allow 0.2 V. At fast_hot, 125 C, 3.6 V, a sink (MNS) 1.5 times its size gives 0.228 V, and at 1.75 times s falls 0.63 V below vdd and the kicker moves VREF by 68 mV (scratch operating points of the psrr deck of build/start_runs/base_psrr_fast_hot).
