@@ -13,7 +13,7 @@ set R2_UNITS 44
 set RA_UNITS 7
 set RB_UNITS 43
 set RL_UNITS 23
-set RZ_UNITS 11
+set RZ_UNITS 10
 
 # Arrange the active npn units 7 by 16 with Q1 as 3 rows of 4 in the centre, plus a ring of dummies
 set ARRAY_ROWS 7
@@ -23,7 +23,7 @@ set Q1_ROWS 3
 # Size the rppd units, w and l in um
 set CORE_UNIT {1 7.2}     ;# R1 and R2: one unit, so their ratio tracks
 set DIVIDER_UNIT {1 50}   ;# Ra and Rb: 1.5 uA of the output leg in little area
-set LOAD_UNIT {0.5 50}    ;# RL and Rz: 590k and 283k in few squares of area
+set LOAD_UNIT {0.5 50}    ;# RL and Rz: 590k and 257k in few squares of area
 
 # Chains of 0.5 um units in the op-amp's resistor row, left to right: name, first net, last net, units.
 # One more chain (a degeneration resistor, say) is one more line here and its units in the schematic.
@@ -45,10 +45,10 @@ set MPNC {4.8 6}          ;# bias of ncas
 set MPV {1 8}             ;# vcp diode
 set PAIR {72 4.5}         ;# MPA and MPB: a side of the cross-coupled quad, each PAIR_FINGERS fingers
 set PAIR_FINGERS 4        ;# even: the drains sit between the sources
-set LOAD {2 12}           ;# MPLA, MPLB: each two halves in parallel, A B B A between dummies
+set LOAD {2 8}            ;# MPLA, MPLB: each two halves in parallel, A B B A between dummies
 set SINK {10 50}          ;# MNSA, MNSB: each two halves in parallel, A B B A between dummies
 set FOLD {4 1}            ;# MNCA, MNCB
-set MPS_SIZE {2 3}        ;# second stage
+set MPS_SIZE {4 4}        ;# second stage
 set MNB_SIZE {10 50}      ;# nb diode, a whole sink
 set MNV_SIZE {5 50}       ;# vcp sink
 set MNNC_SIZE {1 24}      ;# ncas diode

@@ -14,7 +14,7 @@ R2_UNITS = 44
 RA_UNITS = 7
 RB_UNITS = 43
 RL_UNITS = 23
-RZ_UNITS = 11
+RZ_UNITS = 10
 # npn array of the layout: 7 rows of 16 active units inside a ring of dummies
 ARRAY_ROWS = 7
 ARRAY_COLUMNS = 16
@@ -89,9 +89,9 @@ def core():
     ]
 
     fold = [
-        (p, "MPLA", "l=12u w=2u", ["vdd", "da", "da", "vdd"],
-         "2/12 at 1 uA: low gm/Id for offset; a longer L puts the mirror pole at the crossover"),
-        (p, "MPLB", "l=12u w=2u", ["vdd", "da", "o1", "vdd"], None),
+        (p, "MPLA", "l=8u w=2u", ["vdd", "da", "da", "vdd"],
+         "2/8 at 1 uA: low gm/Id; 2/12 cut the offset but put the mirror pole at the crossover on the drawn core"),
+        (p, "MPLB", "l=8u w=2u", ["vdd", "da", "o1", "vdd"], None),
         (n, "MNCA", "l=1u w=4u", ["da", "ncas", "fa", "vss"], "4/1 fold cascode, low VGS"),
         (n, "MNCB", "l=1u w=4u", ["o1", "ncas", "fb", "vss"], None),
         (n, "MNSA", "l=50u w=10u", ["fa", "nb", "vss", "vss"], "10/50 sink 2 uA: low gm/Id and 500 um2, L at the hv limit"),
@@ -99,8 +99,8 @@ def core():
     ]
 
     second = [
-        (p, "MPS", "l=3u w=2u", ["vdd", "o1", "vgo", "vdd"],
-         "W/L 4x MPLB: 4 uA at zero systematic offset; short L keeps o1's capacitance off the Rz pole"),
+        (p, "MPS", "l=4u w=4u", ["vdd", "o1", "vgo", "vdd"],
+         "W/L 4x MPLB: 4 uA at zero systematic offset; L = 4u keeps o1's capacitance off the Rz pole"),
 
         (n, "MRL", "l=0.5u w=1u", ["rl", "pd_b", "vss", "vss"], "opens the load in power-down"),
         ("cmim", "Cc", f"w={CC_SIDE}e-6 l={CC_SIDE}e-6", ["vgo", "cz"], "Miller, about 1.35 pF"),
@@ -110,7 +110,7 @@ def core():
     second += chain("RL", RL_UNITS, "vgo", "rl", LOAD_UNIT,
                     "590k load in 23 units. A load mirrored from vg latches the core at full current.")
     second += chain("Rz", RZ_UNITS, "cz", "o1", LOAD_UNIT,
-                    "283k nulling resistor in 11 units, above 1/gm of MPS, so its zero leads the phase at the crossover")
+                    "257k nulling resistor in 10 units, above 1/gm of MPS, so its zero leads the phase at the crossover")
 
     bias = [
         (p, "MPNB", "l=6u w=9.6u", ["vdd", "vg", "nb", "vdd"], "0.4 unit, 2 uA, uncascoded so nb rises with the kick"),
