@@ -276,4 +276,6 @@ The figures are on the schematic at the three corners and their crossings (build
 
 The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. A preset sink as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A switch in place of MKO that is driven by an inverter from the kick removed the peaks at every crossing tried, but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current. The next step is a faster first stage during start-up (its sinks biased from the kicker, which needs nb as a port of bgr_core) or a preset of o1 that tracks RL.
 
+The reworked kicker was tried again on the extracted core with the op-amp retuned for the loop and the offset (long sinks, MNB a whole sink at 2 uA). After the enable edge VREF then peaked at 1.52 V at most (fast_hot, 125 C, 3.6 V) and settled within 6.9 us, and out of the dead core it did not overshoot, but the dead core settled only after 10.1 us to 18.3 us at the crossings of slow_cold and after up to 15.8 us at those of tt, against the 10 us row. It was not kept. The run was a scratch copy of the project with the cell of commit 87f358a, ``signoff sim signoff/bandgap.toml startup dead`` at the three corners and their crossings.
+
 The kicker's sense sits 0.075 V to 0.119 V below vdd while the core runs (psrr bench, ``sense_headroom_v``, at the three corners and their crossings). Its rows allow 0.2 V. At fast_hot, 125 C, 3.6 V, a sink (MNS) 1.5 times its size gives 0.228 V, and at 1.75 times s falls 0.63 V below vdd and the kicker moves VREF by 68 mV (scratch operating points of the psrr deck of build/start_runs/base_psrr_fast_hot).
