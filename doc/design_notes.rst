@@ -278,4 +278,10 @@ The variants below were scratch runs of the startup and dead decks of those run 
 
 The reworked kicker was tried again on the extracted core with the op-amp retuned for the loop and the offset (long sinks, MNB a whole sink at 2 uA). After the enable edge VREF then peaked at 1.52 V at most (fast_hot, 125 C, 3.6 V) and settled within 6.9 us, and out of the dead core it did not overshoot, but the dead core settled only after 10.1 us to 18.3 us at the crossings of slow_cold and after up to 15.8 us at those of tt, against the 10 us row. It was not kept. The run was a scratch copy of the project with the cell of commit 87f358a, ``signoff sim signoff/bandgap.toml startup dead`` at the three corners and their crossings.
 
+Waveforms of the signed-off cell at tt on the extracted core (scratch reruns of the startup deck of the signoff run of commit 8dc269f, with vg, o1, vcp, s and nb written out) show where the time goes. The kick lasts about 0.1 us and leaves vg at its running value (2.35 V), but the op-amp's sink gate nb then needs about 1 us to charge its 1750 um2 of gate from MPNB. Until nb is up the first stage can neither pull o1 down nor hold it, vcp rises toward vdd because MNV is off, and vg falls to 1.7 V while the cascodes are shut. When nb and vcp arrive, the mirror opens with vg 0.6 V too low, and VREF reaches 2.8 V. An extra pull-down on vcp in the start-up cell (0.15/50 um NMOS on pd_b) kept vcp near 1.7 V through that time and removed the dead core's overshoot, but vg still sat 0.4 V low for 1.3 us after the enable edge (peak 2.85 V), and the dead core at slow_cold, 125 C, 3.6 V took 14.4 us. With the reworked kicker it slowed the dead core to 20.1 us, because the core then sat at low current with nb below 0.7 V for 12 us. The overshoot therefore needs nb brought up with the kick, which needs nb as a port of bgr_core and a change of the architecture's ports, not done in this work.
+
 The kicker's sense sits 0.075 V to 0.119 V below vdd while the core runs (psrr bench, ``sense_headroom_v``, at the three corners and their crossings). Its rows allow 0.2 V. At fast_hot, 125 C, 3.6 V, a sink (MNS) 1.5 times its size gives 0.228 V, and at 1.75 times s falls 0.63 V below vdd and the kicker moves VREF by 68 mV (scratch operating points of the psrr deck of build/start_runs/base_psrr_fast_hot).
+
+Loop margin on the drawn core
+-----------------------------
+The redrawn core gave 44.4 deg at fast_hot, 125 C, 3.0 V with the first op-amp. MPS went from 8/8 um to 4/4 um, which keeps its W/L and takes most of o1's capacitance off the pole that Rz forms with it, and Rz went from 7 to 10 units. Loads of 2/12 um, tried for the offset, gave 55.5 deg on the schematic but 46.9 deg on the drawn core, because the mirror pole at da moved to the crossover once the wiring was added, and no value of Rz from 9 to 13 units brought it back (doc/runs/offset_attempts.txt). A larger Miller capacitor could not be tried, because the capacitor's straps in layout/bgr_core.tcl missed its plates at 34 um and 36 um (LVS). The kept design gives 56.7 deg at the worst crossing.

@@ -236,3 +236,83 @@ Two changes of the architecture were read by a reviewer who had only the specifi
      - minor
      - Pdump is 0.5/10 um, which limits the overlap to about 1 uA.
      - Not covered by a run: a transient that toggles comp_off while running is not built.
+
+Review of the signed-off macro
+------------------------------
+
+After the specification was signed off, the netlists, the layout script, the benches' waveforms and the records were read again and rerun outside CI. The items below are the faults that those runs showed, with the work that closes them. D4, D7 and D8 are covered by the next work on the model and the test register and are open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - A resistance extraction of the first drawing put 302 Ohm of wiring in series with R1 (2.61%) against 0.31% on R2, and tc at tt on it with the metal's temperature coefficient gave 38.3 ppm/C at code 17.
+     - serious
+     - R1 grouped between R2's halves and Ra between Rb's, on identical Metal1 joins, y forced and sensed at R1's top head, R1's foot joined to Q2's centroid on a TopMetal1 strap with via arrays.
+     - ``make rc`` (doc/runs/rc_wiring.txt): 5.1 Ohm of metal in series with R1 (0.044%) and 16.4 Ohm with R2 (0.019%), and Magic's rating of the heads' contacts 0.052% above the card on both; tc at tt code 32 at 4.08 ppm/C against code 32 at 2.35 ppm/C on the capacitance-only extraction.
+   * - D2
+     - The loop had 44.4 deg at fast_hot, 125 C, 3.0 V on the extracted core, and no row held the margin at the crossings.
+     - serious
+     - MPS 4/4 um (its W/L at a quarter of the area, which takes o1's capacitance off the Rz pole) and Rz from 7 to 10 units (257 kOhm); a project row holds the margin at every crossing.
+     - Rows loop_pm and loop_pm_crossings in CI: 56.7 deg worst (fast_hot, 125 C, 3.0 V) and 629 kHz lowest crossover over the crossings in the signoff run of commit 8dc269f; attempts on the extracted core in doc/runs/offset_attempts.txt.
+   * - D3
+     - VREF peaked near 2.2 V about 1 us after the enable edge at tt and rang, and no bench measured the peak.
+     - serious
+     - Open. startup, dead and ramp print the peak of VREF and project rows hold it at 1.32 V at every corner and crossing; three kicker reworks that cut the peak slowed the dead core past its 10 us row and were not kept (design notes, "Start-up overshoot"). The peak rows are listed in signoff/pending.
+     - Rows startup_peak, dead_peak, ramp_fast_peak and their crossings, and sense_margin with its crossings, in CI: peaks of 2.02 V to 3.21 V, missed and listed; the kicker's sense sits 0.076 V to 0.120 V below vdd against 0.2 V, met (signoff run of commit 8dc269f).
+   * - D4
+     - The model's first-order part reads R2/R1, the VBE multiplier and NF back from the macro bench's own node voltages, so it returns that bench's VREF.
+     - serious
+     - Open: the model takes each term from a bench of its own block or device in the next work.
+     - Not yet covered.
+   * - D5
+     - Op-amp offset 0.524 mV sigma over 300 samples against the specification's 0.5 mV.
+     - moderate
+     - Sinks 10/50 um, with MNB a whole sink at 2 uA (MPNB 9.6/6 um, MNV 5/50 um). Loads of 2/12 um cut the offset to 0.421 mV but cost 8 deg of margin on the drawn core, so they stayed 2/8 um and the 0.4 mV design target is missed (doc/runs/offset_attempts.txt).
+     - ``make offset300`` (doc/runs/offset_300.txt) and row offset_sigma in CI: 0.465 mV over 300 samples and 0.456 mV over 100 (commit 8dc269f).
+   * - D6
+     - The trim range held less than 3 sigma of the spread before trim at every corner.
+     - moderate
+     - The codes that 3 sigma needs are recorded at each corner and the datasheet states the trim yield at each corner. The spread itself is still above its 1.8% budget (pending row vref_spread_stretch).
+     - ``make offset300`` and ``make trim-yield`` (doc/runs/trim_yield.txt): 9.18 mV sigma before trim over 300 samples; 3 sigma needs codes -5.8 to 70.0 at tt, 2.9 to 79.4 at slow_cold and -10.9 to 64.3 at fast_hot, so 98.86%, 95.95% and 98.33% of parts trim inside the ladder.
+   * - D7
+     - The register's bench passes a register whose key compare is one bit or four bits wide.
+     - moderate
+     - Open: every key, every word length and glitches in the next work, with a planted key-width fault.
+     - Not yet covered.
+   * - D8
+     - vdd_lv lost with rst_n high is not simulated, and the register has no power-on reset.
+     - moderate
+     - Open: the bridge's level follows vdd_lv and the macro bench removes vdd_lv with rst_n high in the next work.
+     - Not yet covered.
+   * - D9
+     - ``make tt`` stopped on a fresh clone, because its target did not depend on the extraction, and the README did not install requirements.txt.
+     - serious for a user
+     - Every target that simulates depends on ``layout extract``, and the README's setup installs the Python packages.
+     - The README's commands in order on a fresh clone with HOME an empty folder: the README's commands in order (the pip install, ``make tt``, ``make test``) on a fresh clone of commit 8dc269f with HOME an empty folder and the machine's own environment: ``make tt`` ran in 6.3 minutes and ``make test`` passed its 81 tests.
+   * - D10
+     - psrr, loop and noise took their operating point from ngspice's transient fallback.
+     - moderate
+     - benches/seeded.py solves a first operating point, then runs the deck from every net of it by Newton or source stepping and refuses a transient fallback.
+     - psrr, loop and noise in CI, with no fallback note from signoff.
+   * - D11
+     - The mirror legs were placed in order and the loads and sinks as plain pairs, and the core filled 60485 um2, three times its devices.
+     - moderate
+     - Mirror ABCCBA, loads and sinks ABBA between dummies, dummy fingers at the quad's ends, a substrate ring round the quad, substrate ties inside the npn array, two tiers round one channel: 38471 um2.
+     - signoff run signoff/bgr_core.toml (DRC, LVS, rows) and ``make f3`` (doc/runs/f3_attribution.txt): with the core's MOS mismatch alone the sigma of the trimmed box over 10 samples at tt fell from 11.57 ppm/C to 6.71 ppm/C (worst 39.85 to 20.18), and with every block's mismatch it stayed at 8.3 ppm/C (8.42 before).
+   * - D12
+     - The selft row blamed the dummy npn units, r7_tt.txt no longer matched tt, the README rounded 28.85 to 28.9 and gave VREF as 1.198 V, and the declined kit-rule script was named only in the README.
+     - minor
+     - The selft row says what was run, r7 was run again, the README gives the figures as measured, and the declined script has its row in signoff/pending.
+     - A read of signoff/pending against the files and ``make r7`` (doc/runs/r7_tt.txt).
+   * - D13
+     - VREF has about 100 kOhm of output resistance and the datasheet did not say so.
+     - minor
+     - psrr prints VREF's output resistance, and the datasheet gives it with the largest DC load for 0.1 mV.
+     - psrr in CI: 97.8 kOhm at tt and 108.1 kOhm worst over the crossings, so 0.93 nA of DC load moves VREF by 0.1 mV (commit 8dc269f).

@@ -13,10 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bandgap.toml"
-SIGNOFF_RUN = ROOT / "build/signoff/bandgap.sim.tc/spec/tc"
+REFERENCE = ROOT / "build/f3_reference"
+SIGNOFF_RUN = REFERENCE / "spec/tc"
 WORK = ROOT / "build/f3"
 DEVICE_CHECK = ROOT / "tests/cases/mm_ok_devices.sp"
-JOBS = 2
+JOBS = 6
 
 # name, block that keeps its mismatch, device kinds of that block that keep it
 EVERY_KIND = "mos,npn,rppd,cap"
@@ -47,7 +48,7 @@ def reference(samples):
     log = WORK / "signoff.log"
     with open(log, "w") as stream:
         status = subprocess.run(["signoff", "sim", CONFIG, "tc", "--corner", "tt", "--samples", str(samples),
-                                 "-j", str(JOBS)], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+                                 "-j", str(JOBS), "--out", str(REFERENCE)], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     if status.returncode:
         sys.exit(f"f3: signoff sim failed, see {log}")
 

@@ -22,7 +22,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 # Extra lines for each deck, run again from its sign-off run folder with its vectors written out
 WRITES = {
     "startup": "wrdata {out} v(vref) v(pd)",
-    "psrr": "wrdata {out} rejection_db",
+    "psrr": "setplot ac1\nwrdata {out} rejection_db",
     "noise": "setplot noise1\nwrdata {out} onoise_spectrum",
 }
 
@@ -33,7 +33,8 @@ def rerun(bench, corner, out):
     if not runs:
         sys.exit(f"plot_datasheet: no run of {bench} at {corner} under {SIM}; run signoff sim first")
     folder = runs[0]
-    deck = (folder / "run.sp").read_text()
+    # the small-signal benches run seeded.sp, written by benches/seeded.py; the others run run.sp
+    deck = next((folder / name).read_text() for name in ("seeded.sp", "run.sp") if (folder / name).is_file())
     at = deck.rindex(".endc")
     deck = deck[:at] + WRITES[bench].format(out=Path(out).resolve()) + "\n" + deck[at:]
     (folder / "plot.sp").write_text(deck)

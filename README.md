@@ -39,7 +39,9 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 
 ![bgr_core as drawn](doc/bgr_core_layout.png)
 
-`make layout` draws bgr_core from `layout/bgr_core.tcl` into build/layout/bgr_core.gds (60485 um2). The npn units form a 10 by 16 array with a ring of dummies (collector and emitter on vss, base open; see the design notes, "Newton and the dummy npn units"), Q1's 12 units in its centre, Q3's 4 units at the corners of the active units and Q2 around them. R1 and R2, Ra and Rb, and RL and Rz are rows of one rppd unit each with dummies at both ends, and the input pair is a cross-coupled quad. `make extract` writes the netlist that the macro's benches simulate. The picture is written by `layout/picture.py` (`make doc/bgr_core_layout.png`).
+`make layout` draws bgr_core from `layout/bgr_core.tcl` into build/layout/bgr_core.gds (38471 um2, 273.3 um by 140.8 um). The MOS of the mirror and the op-amp face one routing channel from above, and the npn array and the resistor rows face it from below. The mirror legs are interdigitated A B C C B A, the op-amp's loads and sinks are A B B A quads between dummies, and the input pair is a cross-coupled quad with dummy fingers and a substrate ring. The npn units form a 9 by 18 array with a ring of dummies (collector and emitter on vss, base open; see the design notes, "Newton and the dummy npn units"), Q1's 12 units in its centre, Q3's 4 units at the corners of the active units, Q2 around them and substrate stripes inside. R1's units sit between the halves of R2, and Ra's between the halves of Rb, all joined alike on Metal1, with y forced and sensed at R1's top head and R1's foot joined to Q2 on a TopMetal1 strap. `make extract` writes the netlist that the macro's benches simulate. The picture is written by `layout/picture.py` (`make doc/bgr_core_layout.png`).
+
+`make rc` extracts bgr_core with wire resistance outside CI, prints the wiring in series with R1, R2, Ra and Rb and runs tc at tt on that netlist with the metal's temperature coefficient on every wire (doc/runs/rc_wiring.txt). CI extracts capacitance only.
 
 ## Pins
 
@@ -49,37 +51,42 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 | vdd_lv | 1.08 V to 1.32 V, or absent | level-shifter inputs |
 | pd | 3.3 V CMOS | high powers the macro down, the falling edge enables it |
 | trim5 to trim0 | 3.3 V CMOS, static | R2 trim code, a set bit shortens R2, 100000 is mid range |
-| vref | analog out | about 1.198 V, 5 pF load, no DC load |
+| vref | analog out | 1.1965 V after trim at 27 C, 5 pF load, about 100 kOhm output resistance, DC load at most 0.9 nA |
 | atest | analog | test pin, 20 pF, open after reset, in power-down and with vdd_lv absent |
 | tclk, tdi, tload, rst_n | 1.2 V CMOS | serial test interface (see the datasheet for the register map) |
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-25 (commit 38f798b), which ended SIGNOFF PASS on both configurations in 15.8 minutes on 8 cores, except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
+Every figure below comes from one `signoff run signoff/bandgap.toml` of commit 8dc269f on 2026-12-26, which ended SIGNOFF OPEN with only the rows listed in `signoff/pending` open, except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 2.46 (code 32) | 1.35 (code 41) | 4.45 (code 27) | met |
-| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 28.9, codes 16 to 61 | | | met |
+| Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 2.35 (code 32) | 1.51 (code 41) | 4.35 (code 27) | met |
+| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 26.64, codes 13 to 46 | | | met |
 | Zeros of dVREF/dT | 3 (stretch) | 4 | 4 | 2 | met at tt; two of the four come from a 1.8 uV step that the start-up cell's leakage makes near 27 C (design notes, "Curves from a neighbouring solution") |
-| Box coefficient with Ia and Ib off (ppm/C) | reported | 9.6 | 10.8 | 10.4 | |
-| Start-up from pd to 0.1%, 5 pF (us) | 10 | 5.16 | 5.34 | 5.28 | met; worst crossing 6.26 |
-| Start-up from a dead core, supply up (us) | 10 (project) | 5.63 | 6.47 | 6.34 | met; worst crossing 7.52 |
-| Start-up from a 1 us supply ramp, pd low (us) | 10 | | | | met, 4.08 to 6.03 over the crossings |
-| PSRR at 10 kHz (dB) | 40 | 47.7 | 48.2 | 48.6 | met; 44.0 to 53.2 over the crossings |
-| Supply current (uA) | 50 | 30.0 | | | met; 21.8 to 43.1 over the crossings |
-| Power-down current at 125 C (uA) | 0.5 | | | 0.0087 worst | met |
-| Phase margin, 5 pF (deg) | 45 | 56.7 | 62.6 | 47.9 | met |
-| Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 677 | 664 | 677 | met |
-| Op-amp offset, sigma of 100 samples (mV) | 0.5 | 0.482 | | | met; 0.524 over 300 samples (`make offset300`), listed |
-| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.71 | | | missed, listed |
-| VREF of the whole macro, test words entered serially (V) | 1.14 to 1.26 | 1.1965 | 1.2017 | 1.1908 | met, every test-mux check passed |
-| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | 200 (stretch) | 160 | 139 | 179 | met |
-| Model against the transistors' VREF(T), code 100000 (mV) | 0.5 | 0.033 | 0.033 | 0.034 | met (model and extracted core) |
-| Model's box coefficient after its own trim (ppm/C) | 10 (project) | 2.59 | 1.17 | 4.89 | met (model) |
+| Box coefficient with Ia and Ib off (ppm/C) | reported | 9.70 | 10.91 | 10.24 | |
+| Start-up from pd to 0.1%, 5 pF (us) | 10 | 5.64 | 5.97 | 5.96 | met; worst crossing 7.11 |
+| Start-up from a dead core, supply up (us) | 10 (project) | 7.21 | 7.86 | 7.12 | met; worst crossing 9.06 |
+| Start-up from a 1 us supply ramp, pd low (us) | 10 | 5.51 | 5.87 | 5.89 | met; worst crossing 6.84 |
+| VREF peak after the enable edge (V) | 1.32 (project) | 2.82 | 2.26 | 3.21 | missed at every corner and crossing, listed |
+| VREF peak out of a dead core (V) | 1.32 (project) | 2.42 | 2.07 | 3.12 | missed, listed |
+| VREF peak after a 1 us supply ramp (V) | 1.32 (project) | 2.66 | 2.10 | 3.12 | missed, listed; 1.22 worst after a 1 ms ramp |
+| Kicker sense below vdd while running (V) | 0.2 (project) | 0.092 | 0.076 | 0.120 | met at every crossing |
+| PSRR at 10 kHz (dB) | 40 | 51.6 | 51.0 | 51.5 | met; 46.0 to 57.4 over the crossings |
+| VREF output resistance (kOhm) | reported | 97.8 | 108.1 | 88.8 | 108.1 worst over the crossings |
+| Supply current (uA) | 50 | 30.7 | | | met; 22.2 to 44.1 over the crossings |
+| Power-down current at 125 C (uA) | 0.5 | | | 0.0090 worst | met |
+| Phase margin, 5 pF (deg) | 45 | 63.7 | 66.3 | 58.7 | met; 56.7 to 69.0 over the crossings |
+| Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 904 | 933 | 825 | met; 629 lowest over the crossings |
+| Op-amp offset, sigma of 100 samples (mV) | 0.5 | 0.456 | | | met; 0.465 over 300 samples (`make offset300`) |
+| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.06 | | | missed, listed; 9.18 over 300 samples |
+| VREF of the whole macro, test words entered serially (V) | 1.14 to 1.26 | 1.1965 | 1.2018 | 1.1909 | met, every test-mux check passed |
+| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | 200 (stretch) | 149 | 133 | 171 | met |
+| Model against the transistors' VREF(T), code 100000 (mV) | 0.5 | 0.033 | 0.023 | 0.034 | met (model and extracted core) |
+| Model's box coefficient after its own trim (ppm/C) | 10 (project) | 2.47 | 1.32 | 4.80 | met (model) |
 | Test register bench failures, unknown outputs after reset | 0 | 0, 0 | | | met (RTL in Icarus) |
 | Register flow: worst slack, routing violations | 0 ns, 0 | 0.165 ns (hold, fast corner), 0 | | | met |
-| VREF of the drawn core alone (V), `signoff/bgr_core.toml` | 1.14 to 1.26 | 1.1971 | 1.2001 | 1.1898 | met, with DRC and LVS |
+| VREF of the drawn core alone (V), `signoff/bgr_core.toml` | 1.14 to 1.26 | 1.1971 | 1.2001 | 1.1899 | met, with DRC and LVS (38471 um2) |
 
 The datasheet, doc/datasheet.md, gives these figures as a user would read them, with the curves.
 
@@ -107,14 +114,14 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 |---|---|---|
 | tc | benches/tc.py: binary trim search at 27 C, then single operating points every 5 K from -40 C to 125 C and at 27 C with Ia and Ib on, and every 10 K with them off (not for mismatch samples); each point's Newton starts from its neighbour's solution, and a point where Newton alone fails starts afresh | box_ppm, zeros, box_off_ppm, code, vref_trim_v |
 | offset | benches/offset.sp: settled power-up transient at code 100000 | offset_mv (x - y), vref_v before trim |
-| startup | benches/startup.sp | settle_us |
-| dead | benches/dead.sp: transient from a forced dead core, supply up and pd low | dead_vref_v, dead_settle_us |
-| ramp | benches/ramp.sp: pd low, vdd ramped in 1 ms and in 1 us | ramp_slow_us, ramp_fast_us |
-| psrr | benches/psrr.sp | psrr_10k_db, vg_track_db |
+| startup | benches/startup.sp | settle_us, vref_peak_v |
+| dead | benches/dead.sp: transient from a forced dead core, supply up and pd low | dead_vref_v, dead_settle_us, dead_peak_v |
+| ramp | benches/ramp.sp: pd low, vdd ramped in 1 ms and in 1 us | ramp_slow_us, ramp_fast_us, ramp_slow_peak_v, ramp_fast_peak_v |
+| psrr | benches/psrr.sp, run by benches/seeded.py from every net of a first operating point | psrr_10k_db, vg_track_db, rout_kohm, sense_headroom_v, kick_v |
 | supply | benches/supply.sp | idd_ua, ipd_ua |
-| loop | benches/loop.sp, Tian probe between vgo and vg | pm_deg, ugf_khz |
+| loop | benches/loop.sp, Tian probe between vgo and vg, run by benches/seeded.py | pm_deg, ugf_khz |
 | macro | benches/macro.sp, test words entered serially through the register (benches/macro_words.sp, written by scripts/serial_words.py), vdd_lv removed with a select set | vref_v, printed only if every test-mux check passes |
-| noise | benches/noise.sp | vn_uvrms |
+| noise | benches/noise.sp, run by benches/seeded.py | vn_uvrms |
 | core | benches/core.sp in signoff/bgr_core.toml: the drawn core with its start-up cell and the ladder at code 100000 | vref_v |
 | logic | benches/logic.py: Icarus runs the self-checking testbench benches/logic/bgr_testreg_tb.sv of the test register | failures, x_after_reset |
 | model | benches/model.py: core bench (bgr_core among its neighbours, Ia and Ib steered off), injector and extractor benches on the core's bias, the Python model (model/bgr_model.py), and the whole macro's single operating points at code 100000 every 10 K from -40 C to 125 C | err_mv, model_box_ppm, model_code, model_vn_uvrms |
@@ -124,6 +131,6 @@ Planted faults check that sign-off catches a designer's slip: `tests/faults/q3_c
 
 The project writes no check of its own for the kit's LU.b rule or the wide-metal spacing rules, because signoff's DRC runs the kit's KLayout deck, which holds them. Of the cells only bgr_core is drawn, so that DRC has run on bgr_core alone (`signoff run signoff/bgr_core.toml`).
 
-`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), `make model-records` records the model's trimmed box coefficient over 1000 mismatch draws beside tc's 20 samples, and its output noise with the main contributors (doc/runs/model_records.txt). `make f3` records the sigma of the trimmed box coefficient with one block's mismatch at a time (doc/runs/f3_attribution.txt), and `make offset300` records the 300-sample offset run (doc/runs/offset_300.txt).
+`make crossings` runs every unit testbench once at the crossings of the specification's ranges (doc/runs/crossings.txt), `make model-records` records the model's trimmed box coefficient over 1000 mismatch draws beside tc's 20 samples, and its output noise with the main contributors (doc/runs/model_records.txt). `make f3` records the sigma of the trimmed box coefficient with one block's mismatch at a time (doc/runs/f3_attribution.txt), `make offset300` records the 300-sample offset run (doc/runs/offset_300.txt), and `make trim-yield` reads the tc runs of the last sign-off and that record and writes the codes that 3 sigma of the spread before trim needs at each corner (doc/runs/trim_yield.txt).
 
 Python packages come from PyPI (`requirements.txt`), and `.ci/run` installs them.

@@ -10,7 +10,7 @@ dabchick-ref is a 1.2 V bandgap voltage reference for IHP SG13G2, delivered as a
 | vdd_lv | 1.08 V to 1.32 V, or absent | supply of the test register and the level shifters' inputs |
 | pd | 3.3 V CMOS | high powers the macro down; VREF starts on the falling edge |
 | trim5 to trim0 | 3.3 V CMOS, static | R2 trim code; a set bit shortens R2; 100000 is mid range |
-| vref | analog output | about 1.197 V, for a load of 5 pF and no DC current |
+| vref | analog output | 1.1965 V after trim, for a load of 5 pF; about 100 kOhm output resistance, so a DC load of at most 0.9 nA |
 | atest | analog | test pin, 20 pF; open after reset, in power-down and with vdd_lv absent |
 | tclk, tdi, tload, rst_n | 1.2 V CMOS | serial test interface |
 
@@ -20,36 +20,48 @@ Tie pd low to run the macro. VREF is valid within 10 us of the falling edge of p
 
 ## Electrical characteristics
 
-The figures come from one `signoff run signoff/bandgap.toml` by `.ci/run` on a clean clone (commit 38f798b). The corners are tt (3.3 V, 27 C), slow_cold (ss MOS, wcs passives and HBT, 3.0 V, -40 C) and fast_hot (ff MOS, bcs passives and HBT, 3.6 V, 125 C), and crossings are -40 C and 125 C at 3.0 V and 3.6 V at each corner. Every figure is from transistors with bgr_core extracted from its layout and the other blocks from their schematics, except those marked model. Min and max are over the corners, and over the crossings where a crossing is named.
+The figures come from one `signoff run signoff/bandgap.toml` of commit 8dc269f. The corners are tt (3.3 V, 27 C), slow_cold (ss MOS, wcs passives and HBT, 3.0 V, -40 C) and fast_hot (ff MOS, bcs passives and HBT, 3.6 V, 125 C), and crossings are -40 C and 125 C at 3.0 V and 3.6 V at each corner. Every figure is from transistors with bgr_core extracted from its layout and the other blocks from their schematics, except those marked model. Min and max are over the corners, and over the crossings where a crossing is named.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | VREF, trimmed | 27 C, code closest to the target | | 1.1965 | | V |
-| VREF, code 100000 | corners | 1.1908 | 1.1965 | 1.2017 | V |
-| Box coefficient after trim | -40 C to 125 C, corners | 1.35 | 2.46 | 4.45 | ppm/C |
-| Box coefficient after trim | tt, 20 mismatch samples | 1.79 | | 28.9 | ppm/C |
-| Box coefficient with Ia and Ib off | corners, same codes | 9.6 | 9.6 | 10.8 | ppm/C |
-| Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 4.32 | 5.16 | 6.26 | us |
-| Start-up from a 1 us supply ramp | pd low, corners and crossings | 4.08 | | 6.03 | us |
-| Start-up from a dead core | supply up, pd low, corners and crossings | 4.88 | 5.63 | 7.52 | us |
-| PSRR at 10 kHz | corners and crossings | 44.0 | 47.7 | 53.2 | dB |
-| Supply current, enabled | tt | | 30.0 | | uA |
-| Supply current, enabled | corners and crossings | 21.8 | | 43.1 | uA |
-| Supply current, power-down | 125 C, corners | | | 0.0087 | uA |
-| Output noise, 10 Hz to 100 kHz | estimated from .noise, corners | 139 | 160 | 179 | uVrms |
-| Loop phase margin | 5 pF on VREF, corners | 47.9 | 56.7 | 62.6 | deg |
-| Op-amp offset, sigma | tt, 100 samples (300 samples: 0.524) | | 0.482 | | mV |
-| VREF before trim, sigma | tt, 100 samples (300 samples: 8.59) | | 8.71 | | mV |
-| Trim code | corners; 20 mismatch samples | 27; 16 | 32 | 41; 61 | |
-| Model against transistors, VREF(T) | code 100000, corners (model) | 0.033 | | 0.034 | mV |
+| VREF, code 100000 | corners | 1.1909 | 1.1965 | 1.2018 | V |
+| Box coefficient after trim | -40 C to 125 C, corners | 1.51 | 2.35 | 4.35 | ppm/C |
+| Box coefficient after trim | tt, 20 mismatch samples | 1.71 | | 26.64 | ppm/C |
+| Box coefficient with Ia and Ib off | corners, same codes | 9.70 | 9.70 | 10.91 | ppm/C |
+| Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 4.78 | 5.64 | 7.11 | us |
+| Start-up from a 1 us supply ramp | pd low, corners and crossings | 4.68 | 5.51 | 6.84 | us |
+| Start-up from a dead core | supply up, pd low, corners and crossings | 5.94 | 7.21 | 9.06 | us |
+| VREF peak during start-up | from pd, a dead core or a 1 us ramp, corners and crossings | 2.02 | 2.82 | 3.21 | V |
+| VREF peak after a 1 ms supply ramp | pd low, corners and crossings | 1.19 | 1.20 | 1.22 | V |
+| PSRR at 10 kHz | corners and crossings | 46.0 | 51.6 | 57.4 | dB |
+| VREF output resistance | corners and crossings | 88.8 | 97.8 | 108.1 | kOhm |
+| DC load on VREF for 0.1 mV | corners and crossings | | | 0.93 | nA |
+| Supply current, enabled | tt | | 30.7 | | uA |
+| Supply current, enabled | corners and crossings | 22.2 | | 44.1 | uA |
+| Supply current, power-down | 125 C, corners | | | 0.0090 | uA |
+| Output noise, 10 Hz to 100 kHz | estimated from .noise, corners | 133 | 149 | 171 | uVrms |
+| Loop phase margin | 5 pF on VREF, corners and crossings | 56.7 | 63.7 | 69.0 | deg |
+| Op-amp offset, sigma | tt, 100 samples (300 samples: 0.465) | | 0.456 | | mV |
+| VREF before trim, sigma | tt, 100 samples (300 samples: 9.18) | | 8.06 | | mV |
+| Trim code | corners; 20 mismatch samples | 27; 13 | 32 | 41; 46 | |
+| Model against transistors, VREF(T) | code 100000, corners (model) | 0.023 | | 0.034 | mV |
 
-The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt), run before the dummy npn units' bases were opened, which changed the mismatch draws of the npn units but not those of the MOS. Over 300 samples the op-amp offset is 0.524 mV sigma, above the 0.5 mV to which the specification sizes the input pair. The phase margin is with 5 pF on VREF and no DC load.
+The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the same netlist. VREF overshoots during start-up: after the falling edge of pd, out of a dead core and after a fast supply ramp it peaks at 2.0 V to 3.2 V before it settles, so a load on VREF must tolerate up to the supply for a few microseconds. This is listed as open (see the design notes, "Start-up overshoot"). The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
 
 ## Trim
 
-VREF is trimmed once, at 27 C and 3.3 V, by the code on trim5 to trim0. A set bit shortens R2, so VREF falls as the code rises, by about 0.8 mV a step, and code 100000 is mid range. The production tester searches the code bit by bit from the top and then compares the code it found with its neighbour, and keeps the code whose VREF lies closest to 1.196496 V, the typical VREF at code 100000. The range is plus and minus 6% of R2, about plus and minus 25 mV of VREF.
+VREF is trimmed once, at 27 C and 3.3 V, by the code on trim5 to trim0. A set bit shortens R2, so VREF falls as the code rises, by about 0.73 mV a step, and code 100000 is mid range. The production tester searches the code bit by bit from the top and then compares the code it found with its neighbour, and keeps the code whose VREF lies closest to 1.196496 V, the typical VREF at code 100000. The range is plus and minus 6% of R2, about plus and minus 23 mV of VREF.
 
-VREF before trim spreads by 8.6 mV sigma over mismatch at the typical corner (300 samples, `make offset300`), so the range holds about 2.9 sigma of it. Those 300 samples need codes 0 to 59, one of them at the end code 0. A process corner shifts the untrimmed VREF as well (the code is 41 at slow_cold and 27 at fast_hot), which leaves less of the range for mismatch at that corner.
+VREF before trim spreads by 9.2 mV sigma over mismatch at the typical corner (300 samples, `make offset300`), so at 0.73 mV a step the ladder holds about 2.8 sigma of it. A process corner shifts the untrimmed VREF as well (the code is 41 at slow_cold and 27 at fast_hot). `make trim-yield` (doc/runs/trim_yield.txt) takes that spread at each corner and gives the share of parts whose code lies inside the ladder:
+
+| Corner | Code of the mean part | Codes for plus and minus 3 sigma | Trim yield |
+|---|---|---|---|
+| tt | 32.1 | -5.8 to 70.0 | 98.86% |
+| slow_cold | 41.2 | 2.9 to 79.4 | 95.95% |
+| fast_hot | 26.7 | -10.9 to 64.3 | 98.33% |
+
+A part whose code falls outside the ladder is trimmed to the end code and misses the trim target by the rest.
 
 ## Test mode
 
@@ -71,7 +83,7 @@ Closing a gate shares charge between atest and its source, so VREF or VBE dips a
 
 ## Compensation off
 
-Setting comp_off switches Ia and Ib off and leaves the plain first-order reference. Its box coefficient after the same trim is 9.6 ppm/C at tt, 10.8 ppm/C at slow_cold and 10.4 ppm/C at fast_hot, against 2.5, 1.4 and 4.4 ppm/C with the compensation on.
+Setting comp_off switches Ia and Ib off and leaves the plain first-order reference. Its box coefficient after the same trim is 9.7 ppm/C at tt, 10.9 ppm/C at slow_cold and 10.2 ppm/C at fast_hot, against 2.4, 1.5 and 4.3 ppm/C with the compensation on.
 
 ## Curves
 
@@ -99,6 +111,6 @@ The curves are drawn by scripts/plot_datasheet.py (`make datasheet-plots SIM=fol
 
 ## Layout
 
-bgr_core is drawn in Magic from layout/bgr_core.tcl (60485 um2). The npn units form a common-centroid array with a ring of dummies whose bases are open, R1 and R2 are interdigitated rppd units with dummies at both ends, and the op-amp input pair is a cross-coupled quad. The other blocks are not drawn yet.
+bgr_core is drawn in Magic from layout/bgr_core.tcl (38471 um2, 273.3 um by 140.8 um). The npn units form a common-centroid array with a ring of dummies whose bases are open, R1's units sit between the halves of R2 and Ra's between those of Rb on identical joins, the mirror legs are interdigitated, the op-amp's loads and sinks are quads between dummies, and the input pair is a cross-coupled quad. A resistance extraction puts 5.1 Ohm of metal in series with R1 (0.044%) and 16.4 Ohm with R2 (0.019%), and tc at tt on it keeps code 32 at 4.08 ppm/C (`make rc`, doc/runs/rc_wiring.txt). The other blocks are not drawn yet.
 
 ![bgr_core](bgr_core_layout.png)
