@@ -8,8 +8,8 @@ vpd pd_src 0 0
 rpd pd_src pd 1k
 
 * core with the op-amp output on the mirror gate line, no curvature cells
-xcore vdd 0 vref vbe x y q2 vg vg vcp r2a r2b pd pd_b o1 bgr_core
-xstartup vdd 0 vg vcp pd pd_b o1 bgr_startup
+xcore vdd 0 vref vbe x y q2 vg vg vcp r2a r2b pd pd_b o1 nb bgr_core
+xstartup vdd 0 vg vcp pd pd_b o1 nb bgr_startup
 
 * ladder at code 100000
 xtrim r2a r2b 0 trim5 0 0 0 0 0 bgr_trim

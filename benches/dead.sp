@@ -30,11 +30,15 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 * force the dead core and an idle kicker
 * The operating point holds these nodes, and the transient (without uic) releases them at t=0.
 * The mirror gates vg and vcp sit at vdd, o1 is low so the second stage holds vg up, and the
-* core nodes carry no current. The kicker's sense node s starts high and k low, as they were
-* while the core ran, so the kicker must first find the dead core.
+* core nodes, the sink gate nb and the sense mirror's r carry no current. The kicker's sense
+* node s starts high and k low, as they were while the core ran, so the kicker must first find
+* the dead core. With fewer nodes held, source stepping failed at single crossings of tt and the
+* transient fallback found the running core, so every node of the dead state is given.
 .ic v(xdut.vg)={vdd} v(xdut.xmacro.vcp)={vdd} v(xdut.xmacro.o1)=0
-+ v(vref)=0 v(xdut.xmacro.x)=0 v(xdut.xmacro.y)=0 v(xdut.xmacro.q2)=0
-+ v(xdut.xmacro.xstartup.s)={vdd} v(xdut.xmacro.xstartup.k)=0
++ v(vref)=0 v(xdut.xmacro.x)=0 v(xdut.xmacro.y)=0 v(xdut.xmacro.q2)=0 v(xdut.xmacro.nb)=0
++ v(xdut.xmacro.xstartup.s)={vdd} v(xdut.xmacro.xstartup.k)=0 v(xdut.xmacro.xstartup.r)=0
++ v(xdut.xmacro.xstartup.k1)=0 v(xdut.xmacro.xstartup.w)={vdd}
++ v(xdut.xmacro.xcore.ncas)=0 v(xdut.xmacro.xcore.fa)=0 v(xdut.xmacro.xcore.fb)=0
 
 .options method=gear reltol=1e-4 abstol=1e-12
 

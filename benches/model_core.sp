@@ -32,10 +32,10 @@ Cvref vref 0 5p
 Catest atest 0 20p
 
 * core and its neighbours, with the output leg metered into the ladder
-Xcore vdd 0 vref vbe x y q2 vg vg vcp r2a_core r2b pd pd_b o1 bgr_core
+Xcore vdd 0 vref vbe x y q2 vg vg vcp r2a_core r2b pd pd_b o1 nb bgr_core
 Vladder r2a_core r2a 0
 Xtrim r2a r2b 0 trim5 trim4 trim3 trim2 trim1 trim0 bgr_trim
-Xstartup vdd 0 vg vcp pd pd_b o1 bgr_startup
+Xstartup vdd 0 vg vcp pd pd_b o1 nb bgr_startup
 Xinject vdd 0 vg vcp x comp_off comp_off_b bgr_inject
 Xextract vdd 0 vg vcp q2 comp_off_b bgr_extract
 Xtestmux vdd 0 vg vcp vref vbe atest sel_vbe sel_vbe_b sel_ptat sel_ptat_b sel_vref sel_vref_b bgr_testmux

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -160 0 0 {name=p4 lab=vcp}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=pd}
 C {opin.sym} -400 -80 0 0 {name=p6 lab=pd_b}
 C {iopin.sym} -400 -40 0 0 {name=p7 lab=o1}
+C {iopin.sym} -400 0 0 0 {name=p8 lab=nb}
 
 T {pd inverter} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -133,6 +134,13 @@ C {lab_pin.sym} 1380 1140 0 0 {name=l68 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1420 1140 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {W/L 1/2: holds the op-amp's o1 at vdd while s is low, so its second stage cannot hold vg up against the kick. Without it a dead core with k on was a DC solution. While the core runs s sits up to 0.12 V below vdd, and the length keeps the leakage into o1 from moving VREF at 125 C.} 1450 1120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1340 0 0 {name=MKN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1310 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1340 0 0 {name=l76 sig_type=std_logic lab=k}
+C {lab_pin.sym} 2120 1370 0 1 {name=l77 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2120 1340 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {W/L 2/1: a follower from k that charges the op-amp's sink gate nb during the kick. From MPNB alone nb took about 1 us, the first stage could not hold o1, and vg fell 0.6 V below its running value, so VREF overshot to 2.8 V.} 2150 1320 0 0 0.2 0.2 {}
 
 C {capa.sym} 1400 1140 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1400 1110 0 1 {name=l61 sig_type=std_logic lab=vg}

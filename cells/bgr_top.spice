@@ -7,8 +7,8 @@
 + lv_sel_vbe lv_sel_ptat lv_sel_vref lv_comp_off vg vgo
 
 * core and its helpers
-Xcore vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1 bgr_core
-Xstartup vdd vss vg vcp pd pd_b o1 bgr_startup
+Xcore vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1 nb bgr_core
+Xstartup vdd vss vg vcp pd pd_b o1 nb bgr_startup
 Xinject vdd vss vg vcp x comp_off comp_off_b bgr_inject
 Xextract vdd vss vg vcp q2 comp_off_b bgr_extract
 Xtrim r2a r2b vss trim5 trim4 trim3 trim2 trim1 trim0 bgr_trim

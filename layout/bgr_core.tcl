@@ -56,7 +56,7 @@ set SWITCH {1 0.5}        ;# MD1 to MD10 and MRL
 
 # Routed nets that must not run in neighbouring tracks: their capacitance costs phase margin
 set SENSITIVE {o1 vgo da}
-set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1}
+set PORTS {vdd vss vref vbe x y q2 vg vgo vcp r2a r2b pd pd_b o1 nb}
 set TRACK_PITCH 0.8
 set TRACK_WIDTH 0.4
 array set NET_WIDTH {r2b 1.2 vss 0.8 vdd 0.8}

@@ -53,7 +53,8 @@ def dummies(count):
 def core():
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("opin", "vref"), ("opin", "vbe"), ("iopin", "x"),
              ("iopin", "y"), ("iopin", "q2"), ("iopin", "vg"), ("iopin", "vgo"), ("iopin", "vcp"),
-             ("iopin", "r2a"), ("iopin", "r2b"), ("ipin", "pd"), ("ipin", "pd_b"), ("iopin", "o1")]
+             ("iopin", "r2a"), ("iopin", "r2b"), ("ipin", "pd"), ("ipin", "pd_b"), ("iopin", "o1"),
+             ("iopin", "nb")]
     notes = [
         "Every npn13G2 and rppd unit is its own instance, because the kit draws mismatch once an instance and Nx does not average it.",
         "The layout adds dummy rppd units at the row ends, tied to vss.",

@@ -7,8 +7,8 @@ vpd pd_src 0 0
 rpd pd_src pd 1k
 
 * Core with its start-up and the ladder at code 100000, no curvature cells
-xcore vdd 0 vref vbe x y q2 vg vg vcp r2a r2b pd pd_b o1 bgr_core
-xstartup vdd 0 vg vcp pd pd_b o1 bgr_startup
+xcore vdd 0 vref vbe x y q2 vg vg vcp r2a r2b pd pd_b o1 nb bgr_core
+xstartup vdd 0 vg vcp pd pd_b o1 nb bgr_startup
 xtrim r2a r2b 0 trim5 0 0 0 0 0 bgr_trim
 vtrim trim5_src 0 {vdd}
 rtrim trim5_src trim5 1k

@@ -15,8 +15,15 @@ rvg_up vdd vg 2meg
 cvg vg 0 1p
 rvcp_up vdd vcp 2meg
 cvcp vcp 0 1p
-xdut vdd 0 vg vcp pd pd_b o1 bgr_startup
+xdut vdd 0 vg vcp pd pd_b o1 nb bgr_startup
 ro1 o1 0 100meg
+* nb loaded as in the core: MNB's diode on 2 uA and the gates of MNSA, MNSB and MNV
+vsupply_nb vdd_nb 0 {vdd}
+inb vdd_nb nb 2u
+xnb nb nb 0 0 sg13_hv_nmos w=10u l=50u ng=1 m=1
+xnsa vdd nb 0 0 sg13_hv_nmos w=10u l=50u ng=1 m=1
+xnsb vdd nb 0 0 sg13_hv_nmos w=10u l=50u ng=1 m=1
+xnv vdd nb 0 0 sg13_hv_nmos w=5u l=50u ng=1 m=1
 cpd_b pd_b 0 20f
 
 * Bias vg of a running core from a unit diode on a PTAT sink
@@ -25,15 +32,18 @@ bbias vg_run 0 i=5u*(temper+273.15)/300.15
 vvcp_run vcp_run 0 {vdd-1.45}
 venable en_src 0 0
 renable en_src enable 1k
-xrun vdd_run 0 vg_run vcp_run enable pd_b_run o1_run bgr_startup
+xrun vdd_run 0 vg_run vcp_run enable pd_b_run o1_run nb_run bgr_startup
 ro1_run o1_run 0 100meg
+inb_run vdd_nb nb_run 2u
+xnb_run nb_run nb_run 0 0 sg13_hv_nmos w=10u l=50u ng=1 m=1
 cpd_b_run pd_b_run 0 20f
 
 * Power down with vg and vcp at vdd
 vdisable dis_src 0 {vdd}
 rdisable dis_src disable 1k
-xpd vdd_pd 0 vdd_pd vdd_pd disable pd_b_pd o1_pd bgr_startup
+xpd vdd_pd 0 vdd_pd vdd_pd disable pd_b_pd o1_pd nb_pd bgr_startup
 ro1_pd o1_pd 0 100meg
+xnb_pd nb_pd nb_pd 0 0 sg13_hv_nmos w=10u l=50u ng=1 m=1
 cpd_b_pd pd_b_pd 0 20f
 
 .control
@@ -55,6 +65,7 @@ tran 1n 20u 0 20n
 meas tran k_max_v max v(xdut.k) from=1.01u to=20u
 meas tran vg_min_v min v(vg) from=1.01u to=20u
 meas tran vcp_min_v min v(vcp) from=1.01u to=20u
+meas tran nb_max_v max v(nb) from=1.01u to=20u
 
 * Sweep the running copy over the temperature and supply crossings
 * The ratio is the sink through MNS over the unit current that MS would carry.
