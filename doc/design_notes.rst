@@ -255,7 +255,7 @@ psrr, loop and noise found their operating point through ngspice's transient fal
 
 Start-up overshoot
 ------------------
-VREF overshoots to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable edge, and to 3.0 V out of the dead core (``signoff sim signoff/bandgap.toml startup`` and ``dead`` on the schematic, run folders build/start_runs/base_BENCH_C). The kick itself leaves vg near its running value. The overshoot comes after it, for two reasons.
+The signed-off cell let VREF overshoot to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable edge, and to 3.0 V out of the dead core (``signoff sim signoff/bandgap.toml startup`` and ``dead`` on the schematic, in scratch run folders). The kick itself leaves vg near its running value. The overshoot comes after it, for two reasons.
 
 - MKO holds o1 at vdd for as long as s is low, so MPS sources nothing, and RL drains vg at about 1 V/us while the op-amp slews o1 down from vdd. Its folded stage pulls o1 down with the current of its sinks, whose gate nb charges slowly, so o1 reaches its running value only after vg has fallen 0.3 V to 0.7 V below its own and the mirror carries two to four times I_PTAT. VREF then discharges its 5 pF through R2 and Q3, which is most of the 0.1% settling.
 - After the release vcp rises toward vdd until nb catches up, MCS starves the sensed leg, and the kicker fires again. Each of these kicks pulls vg down by another 50 mV to 100 mV and puts o1 back at vdd.
@@ -263,7 +263,7 @@ VREF overshoots to 2.1 V at tt and to 3.2 V at 125 C and 3.6 V after the enable 
 A reworked kicker was built and is kept in commit 87f358a, but not in the cell. It kicks vg only from a second, uncascoded sense (MS2 6/6 um against MNS2 1/8 um, with its own NOR), so a vcp re-kick no longer moves vg, and while vg is kicked it presets o1 through a diode copy of MPS (MKD 8/8 um, joined to o1 through MKO) that carries the current of a 0.5/15 um NMOS on the kick. o1 is left near its running value at the release.
 
 ============================================ =============== ==============
-Worst figure over the corners and crossings  Present cell    Reworked kicker
+Worst figure over the corners and crossings  Signed-off cell Reworked kicker
 ============================================ =============== ==============
 VREF peak after the enable edge (V)          3.165           1.480
 Settling after the enable edge (us)          6.07            5.88
@@ -272,15 +272,15 @@ Settling out of the dead core (us)           7.32            9.93
 VREF peak, 1 us supply ramp, tt (V)          3.032           2.382
 ============================================ =============== ==============
 
-The figures are on the schematic at the three corners and their crossings (build/start_runs/base_BENCH_C and fix_BENCH_C). On the extracted core the reworked kicker started the dead core in 10.82 us at slow_cold, 125 C, 3.0 V (build/start_runs/ext_dead_slow_cold), and in 10.02 us with a 0.5/20 um preset sink, against the 10 us row, so it was not taken. It still left 1.44 V to 1.48 V at 125 C and 3.6 V after the enable edge and up to 2.45 V after a 1 us supply ramp.
+The figures are on the schematic at the three corners and their crossings. On the extracted core the reworked kicker started the dead core in 10.82 us at slow_cold, 125 C, 3.0 V, and in 10.02 us with a 0.5/20 um preset sink, against the 10 us row, so it was not taken. It still left 1.44 V to 1.48 V at 125 C and 3.6 V after the enable edge and up to 2.45 V after a 1 us supply ramp.
 
-The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. A preset sink as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A switch in place of MKO that is driven by an inverter from the kick removed the peaks at every crossing tried, but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current. The next step is a faster first stage during start-up (its sinks biased from the kicker, which needs nb as a port of bgr_core) or a preset of o1 that tracks RL.
+The variants below were scratch runs of the startup and dead decks of those run folders with the cell's netlist replaced, not kept. A preset sink as strong as MKG made MPS source as much as the kick, and a dead core at -40 C stayed near half current for 40 us. A switch in place of MKO that is driven by an inverter from the kick removed the peaks at every crossing tried, but slowed the dead core to 11 us to 19 us, because the op-amp barely moves o1 while the core runs at about half current. A faster first stage during start-up, with its sinks' gate charged from the kicker, was left for later and is the fix below.
 
 The reworked kicker was tried again on the extracted core with the op-amp retuned for the loop and the offset (long sinks, MNB a whole sink at 2 uA). After the enable edge VREF then peaked at 1.52 V at most (fast_hot, 125 C, 3.6 V) and settled within 6.9 us, and out of the dead core it did not overshoot, but the dead core settled only after 10.1 us to 18.3 us at the crossings of slow_cold and after up to 15.8 us at those of tt, against the 10 us row. It was not kept. The run was a scratch copy of the project with the cell of commit 87f358a, ``signoff sim signoff/bandgap.toml startup dead`` at the three corners and their crossings.
 
-Waveforms of the signed-off cell at tt on the extracted core (scratch reruns of the startup deck of the signoff run of commit 8dc269f, with vg, o1, vcp, s and nb written out) show where the time goes. The kick lasts about 0.1 us and leaves vg at its running value (2.35 V), but the op-amp's sink gate nb then needs about 1 us to charge its 1750 um2 of gate from MPNB. Until nb is up the first stage can neither pull o1 down nor hold it, vcp rises toward vdd because MNV is off, and vg falls to 1.7 V while the cascodes are shut. When nb and vcp arrive, the mirror opens with vg 0.6 V too low, and VREF reaches 2.8 V. An extra pull-down on vcp in the start-up cell (0.15/50 um NMOS on pd_b) kept vcp near 1.7 V through that time and removed the dead core's overshoot, but vg still sat 0.4 V low for 1.3 us after the enable edge (peak 2.85 V), and the dead core at slow_cold, 125 C, 3.6 V took 14.4 us. With the reworked kicker it slowed the dead core to 20.1 us, because the core then sat at low current with nb below 0.7 V for 12 us. The overshoot therefore needs nb brought up with the kick, which needs nb as a port of bgr_core and a change of the architecture's ports, not done in this work.
+Waveforms of the signed-off cell at tt on the extracted core (scratch reruns of the startup deck of the signoff run of commit 8dc269f, with vg, o1, vcp, s and nb written out) show where the time goes. The kick lasts about 0.1 us and leaves vg at its running value (2.35 V), but the op-amp's sink gate nb then needs about 1 us to charge its 1750 um2 of gate from MPNB. Until nb is up the first stage can neither pull o1 down nor hold it, vcp rises toward vdd because MNV is off, and vg falls to 1.7 V while the cascodes are shut. When nb and vcp arrive, the mirror opens with vg 0.6 V too low, and VREF reaches 2.8 V. An extra pull-down on vcp in the start-up cell (0.15/50 um NMOS on pd_b) kept vcp near 1.7 V through that time and removed the dead core's overshoot, but vg still sat 0.4 V low for 1.3 us after the enable edge (peak 2.85 V), and the dead core at slow_cold, 125 C, 3.6 V took 14.4 us. With the reworked kicker it slowed the dead core to 20.1 us, because the core then sat at low current with nb below 0.7 V for 12 us. The overshoot therefore needs nb brought up with the kick. nb is now a port of bgr_core and of the start-up cell, where MKN, a 2/1 um NMOS follower from vdd with its gate on k, charges nb while the kick lasts and is off while the core runs (k at 0 V). On the extracted core VREF now peaks at 1.222 V at most over the corners and crossings after the enable edge, 1.206 V out of the dead core and 1.217 V after a 1 us supply ramp, and it settles within 5.14 us of the enable edge (``signoff sim signoff/bandgap.toml startup dead ramp`` of commit a82efb1 at the three corners and their crossings). The settling misses its design targets by a little: 5.14 us against 5 us at slow_cold, 125 C, 3.6 V, and 4.32 us against 3 us at tt. The dead-core bench had to hold nb, r, k1, w, ncas, fa and fb at their dead values as well, because with MKN in the cell source stepping failed at single crossings of tt and the transient fallback found the running core.
 
-The kicker's sense sits 0.075 V to 0.119 V below vdd while the core runs (psrr bench, ``sense_headroom_v``, at the three corners and their crossings). Its rows allow 0.2 V. At fast_hot, 125 C, 3.6 V, a sink (MNS) 1.5 times its size gives 0.228 V, and at 1.75 times s falls 0.63 V below vdd and the kicker moves VREF by 68 mV (scratch operating points of the psrr deck of build/start_runs/base_psrr_fast_hot).
+The kicker's sense sits 0.075 V to 0.119 V below vdd while the core runs (psrr bench, ``sense_headroom_v``, at the three corners and their crossings). Its rows allow 0.2 V. At fast_hot, 125 C, 3.6 V, a sink (MNS) 1.5 times its size gives 0.228 V, and at 1.75 times s falls 0.63 V below vdd and the kicker moves VREF by 68 mV (scratch operating points of the psrr deck at that crossing).
 
 Loop margin on the drawn core
 -----------------------------

@@ -264,8 +264,8 @@ After the specification was signed off, the netlists, the layout script, the ben
    * - D3
      - VREF peaked near 2.2 V about 1 us after the enable edge at tt and rang, and no bench measured the peak.
      - serious
-     - Open. startup, dead and ramp print the peak of VREF and project rows hold it at 1.32 V at every corner and crossing; three kicker reworks that cut the peak slowed the dead core past its 10 us row and were not kept (design notes, "Start-up overshoot"). The peak rows are listed in signoff/pending.
-     - Rows startup_peak, dead_peak, ramp_fast_peak and their crossings, and sense_margin with its crossings, in CI: peaks of 2.02 V to 3.21 V, missed and listed; the kicker's sense sits 0.076 V to 0.120 V below vdd against 0.2 V, met (signoff run of commit 8dc269f).
+     - The overshoot came from the op-amp's sink gate nb, which took about 1 us to charge after the kick while vg fell 0.6 V below its running value. nb is now a port of bgr_core and of the start-up cell, where MKN charges it while the kick lasts (review below). startup, dead and ramp print the peak of VREF, and project rows hold it at 1.32 V at every corner and crossing. Three earlier reworks of the kicker, which presets o1 or held vcp, are in the design notes.
+     - Rows startup_peak, dead_peak, ramp_fast_peak and ramp_slow_peak with their crossings, and sense_margin with its crossings: VREF peaks at 1.222 V at most after the enable edge, 1.206 V out of the dead core and 1.217 V after a 1 us ramp; settling within 5.14 us of the enable edge, 9.06 us of the dead core and 4.73 us of the ramp, all met (``signoff sim signoff/bandgap.toml startup dead ramp`` of commit a82efb1 at the three corners and their crossings; psrr and supply unchanged at their crossings).
    * - D4
      - The model's first-order part reads R2/R1, the VBE multiplier and NF back from the macro bench's own node voltages, so it returns that bench's VREF.
      - serious
@@ -316,3 +316,38 @@ After the specification was signed off, the netlists, the layout script, the ben
      - minor
      - psrr prints VREF's output resistance, and the datasheet gives it with the largest DC load for 0.1 mV.
      - psrr in CI: 97.8 kOhm at tt and 108.1 kOhm worst over the crossings, so 0.93 nA of DC load moves VREF by 0.1 mV (commit 8dc269f).
+
+Review of the start-up kick of nb
+---------------------------------
+
+The fix of D3 adds a port nb to bgr_core and bgr_startup and a follower MKN in the start-up cell that charges nb while the kick lasts. The change was read by a reviewer who had only the specification, the plan and the change, and who worked from the kit's cards and scratch decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - N1
+     - MKN takes nb to vdd less its threshold, 1.66 V to 2.15 V, against about 1.0 V while the core runs, so the sinks carry 12 uA to 36 uA during the kick and the first stage may drop I_PTAT and kick again.
+     - serious
+     - None in the circuit. The kick lasts about 0.1 us and nb falls back through MNB, and the macro's start-up rows show no second kick and no overshoot. A follower limited to nb's running value remains an option if a row moves.
+     - benches/unit/startup.sp prints nb_max_v (1.65 V to 2.05 V at the three corners), and the rows startup_peak, dead_peak, ramp_fast_peak, startup_crossings, dead_start_crossings and ramp_fast with their crossings: VREF peaks at 1.222 V at most after the enable edge, 1.206 V out of the dead core and 1.217 V after a 1 us ramp; settling within 5.14 us of the enable edge, 9.06 us of the dead core and 4.73 us of the ramp, all met (``signoff sim signoff/bandgap.toml startup dead ramp`` of commit a82efb1 at the three corners and their crossings; psrr and supply unchanged at their crossings).
+   * - N2
+     - Only tt and one dead-core crossing were shown, without fast_hot, 3.0 V at -40 C or the ramp.
+     - moderate
+     - The start-up, dead-core and ramp benches were run at every corner and crossing on the whole analog macro with the extracted core. The 5 us settling design target is missed at one crossing and the 3 us target at tt.
+     - ``signoff sim signoff/bandgap.toml startup dead ramp psrr supply`` at the three corners and their crossings: VREF peaks at 1.222 V at most after the enable edge, 1.206 V out of the dead core and 1.217 V after a 1 us ramp; settling within 5.14 us of the enable edge, 9.06 us of the dead core and 4.73 us of the ramp, all met (``signoff sim signoff/bandgap.toml startup dead ramp`` of commit a82efb1 at the three corners and their crossings; psrr and supply unchanged at their crossings).
+   * - N3
+     - nb becomes a port of the drawn core, so the layout, its extraction, LVS, the core's own row, the resistance record and the benches' instance lines all move.
+     - moderate
+     - nb is labelled on its track in layout/bgr_core.tcl; the core, model, unit and macro netlists join it.
+     - ``make layout extract``, ``signoff run signoff/bgr_core.toml`` (DRC, LVS and core_vref pass, 38471 um2) and ``make rc`` again (doc/runs/rc_wiring.txt).
+   * - N4
+     - The unit bench loaded nb with 500 kOhm and 3 pF, so it could show neither the current at the ceiling nor the time nb takes to come down.
+     - minor
+     - nb is loaded with MNB's diode on 2 uA and copies of the gates of MNSA, MNSB and MNV.
+     - ``make units`` (benches/unit/startup.sp).

@@ -25,7 +25,7 @@ Every analog block is transistors. bgr_core is drawn in Magic Tcl (`layout/bgr_c
 | Leaf (cells/) | Function |
 |---|---|
 | bgr_core | Q1, Q2 and Q3 as 12, 96 and 4 unit npn13G2 (1:8), Q3 as a VBE multiplier, R1 and the fixed part of R2 from one rppd unit, cascoded PMOS mirror legs, folded two-stage Miller op-amp with a 648 um2 input pair and an rppd load, power-down switches; drawn |
-| bgr_startup | pulls vg and vcp down, and holds the op-amp's first-stage output o1 at vdd, while a cascoded unit copy of I_PTAT is below half an uncascoded copy; makes pd_b |
+| bgr_startup | pulls vg and vcp down, charges the op-amp's sink gate nb, and holds the op-amp's first-stage output o1 at vdd, while a cascoded unit copy of I_PTAT is below half an uncascoded copy; makes pd_b |
 | bgr_inject | Ia into X above a knee where a mirrored 1/32 of I_PTAT meets VBE across R3 (npn13G2 clamp and PMOS mirror); comp_off steers Ia to vss |
 | bgr_extract | Ib out of Q2 below a knee where a mirrored 1/24 of I_PTAT meets VBE across R4 (replica-gated NMOS); comp_off feeds Ib from vdd |
 | bgr_trim | six binary rppd segments of R2, each shorted by an hv NMOS switch |
@@ -57,7 +57,7 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bandgap.toml` of commit 8dc269f on 2026-12-26, which ended SIGNOFF OPEN with only the rows listed in `signoff/pending` open, except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
+Every figure below comes from one `signoff run signoff/bandgap.toml` of commit 8dc269f on 2026-12-26, which ended SIGNOFF OPEN with only the rows listed in `signoff/pending` open, except where a row names another run. The start-up rows (settling and peaks from pd, a dead core and a supply ramp) come from `signoff sim signoff/bandgap.toml startup dead ramp` of commit a82efb1 at the three corners and their crossings, after the start-up cell gained its kick of nb; that change leaves the kick off while the core runs, and psrr and supply gave the same figures at their crossings. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -65,12 +65,12 @@ Every figure below comes from one `signoff run signoff/bandgap.toml` of commit 8
 | Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 26.64, codes 13 to 46 | | | met |
 | Zeros of dVREF/dT | 3 (stretch) | 4 | 4 | 2 | met at tt; two of the four come from a 1.8 uV step that the start-up cell's leakage makes near 27 C (design notes, "Curves from a neighbouring solution") |
 | Box coefficient with Ia and Ib off (ppm/C) | reported | 9.70 | 10.91 | 10.24 | |
-| Start-up from pd to 0.1%, 5 pF (us) | 10 | 5.64 | 5.97 | 5.96 | met; worst crossing 7.11 |
-| Start-up from a dead core, supply up (us) | 10 (project) | 7.21 | 7.86 | 7.12 | met; worst crossing 9.06 |
-| Start-up from a 1 us supply ramp, pd low (us) | 10 | 5.51 | 5.87 | 5.89 | met; worst crossing 6.84 |
-| VREF peak after the enable edge (V) | 1.32 (project) | 2.82 | 2.26 | 3.21 | missed at every corner and crossing, listed |
-| VREF peak out of a dead core (V) | 1.32 (project) | 2.42 | 2.07 | 3.12 | missed, listed |
-| VREF peak after a 1 us supply ramp (V) | 1.32 (project) | 2.66 | 2.10 | 3.12 | missed, listed; 1.22 worst after a 1 ms ramp |
+| Start-up from pd to 0.1%, 5 pF (us) | 10 | 4.32 | 4.65 | 4.26 | met; worst crossing 5.14 |
+| Start-up from a dead core, supply up (us) | 10 (project) | 7.39 | 8.98 | 6.32 | met; worst crossing 9.06 |
+| Start-up from a 1 us supply ramp, pd low (us) | 10 | 3.60 | 4.37 | 4.06 | met; worst crossing 4.73 |
+| VREF peak after the enable edge (V) | 1.32 (project) | 1.201 | 1.204 | 1.203 | met; 1.222 worst crossing |
+| VREF peak out of a dead core (V) | 1.32 (project) | 1.197 | 1.202 | 1.191 | met; 1.206 worst crossing |
+| VREF peak after a 1 us supply ramp (V) | 1.32 (project) | 1.199 | 1.204 | 1.217 | met; 1.217 worst crossing, 1.220 after a 1 ms ramp |
 | Kicker sense below vdd while running (V) | 0.2 (project) | 0.092 | 0.076 | 0.120 | met at every crossing |
 | PSRR at 10 kHz (dB) | 40 | 51.6 | 51.0 | 51.5 | met; 46.0 to 57.4 over the crossings |
 | VREF output resistance (kOhm) | reported | 97.8 | 108.1 | 88.8 | 108.1 worst over the crossings |

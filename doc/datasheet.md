@@ -29,11 +29,11 @@ The figures come from one `signoff run signoff/bandgap.toml` of commit 8dc269f. 
 | Box coefficient after trim | -40 C to 125 C, corners | 1.51 | 2.35 | 4.35 | ppm/C |
 | Box coefficient after trim | tt, 20 mismatch samples | 1.71 | | 26.64 | ppm/C |
 | Box coefficient with Ia and Ib off | corners, same codes | 9.70 | 9.70 | 10.91 | ppm/C |
-| Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 4.78 | 5.64 | 7.11 | us |
-| Start-up from a 1 us supply ramp | pd low, corners and crossings | 4.68 | 5.51 | 6.84 | us |
-| Start-up from a dead core | supply up, pd low, corners and crossings | 5.94 | 7.21 | 9.06 | us |
-| VREF peak during start-up | from pd, a dead core or a 1 us ramp, corners and crossings | 2.02 | 2.82 | 3.21 | V |
-| VREF peak after a 1 ms supply ramp | pd low, corners and crossings | 1.19 | 1.20 | 1.22 | V |
+| Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 2.90 | 4.32 | 5.14 | us |
+| Start-up from a 1 us supply ramp | pd low, corners and crossings | 2.56 | 3.60 | 4.73 | us |
+| Start-up from a dead core | supply up, pd low, corners and crossings | 5.12 | 7.39 | 9.06 | us |
+| VREF peak during start-up | from pd, a dead core or a 1 us ramp, corners and crossings | | 1.201 | 1.222 | V |
+| VREF peak after a 1 ms supply ramp | pd low, corners and crossings | | 1.197 | 1.220 | V |
 | PSRR at 10 kHz | corners and crossings | 46.0 | 51.6 | 57.4 | dB |
 | VREF output resistance | corners and crossings | 88.8 | 97.8 | 108.1 | kOhm |
 | DC load on VREF for 0.1 mV | corners and crossings | | | 0.93 | nA |
@@ -47,7 +47,7 @@ The figures come from one `signoff run signoff/bandgap.toml` of commit 8dc269f. 
 | Trim code | corners; 20 mismatch samples | 27; 13 | 32 | 41; 46 | |
 | Model against transistors, VREF(T) | code 100000, corners (model) | 0.023 | | 0.034 | mV |
 
-The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the same netlist. VREF overshoots during start-up: after the falling edge of pd, out of a dead core and after a fast supply ramp it peaks at 2.0 V to 3.2 V before it settles, so a load on VREF must tolerate up to the supply for a few microseconds. This is listed as open (see the design notes, "Start-up overshoot"). The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
+The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the same netlist. The start-up figures come from `signoff sim signoff/bandgap.toml startup dead ramp` of commit a82efb1 at the corners and crossings. VREF rises to its final value without overshoot beyond 1.222 V. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
 
 ## Trim
 
@@ -107,7 +107,7 @@ Box coefficient after trim over the 20 mismatch samples at tt, with each sample'
 
 ![Box over samples](box_samples.png)
 
-The curves are drawn by scripts/plot_datasheet.py (`make datasheet-plots SIM=folder`) from the run folders of the sign-off run named above; the start-up, PSRR and noise curves rerun those runs' decks with their vectors written out.
+The curves are drawn by scripts/plot_datasheet.py (`make datasheet-plots SIM=folder`) from the run folders of the sign-off run named above, and the start-up curve from the start-up run of commit a82efb1; the start-up, PSRR and noise curves rerun those runs' decks with their vectors written out.
 
 ## Layout
 
