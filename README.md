@@ -57,14 +57,14 @@ The leaves are xschem schematics. `cells/bgr_top.spice` is hand-written SPICE th
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bandgap.toml` of commit 8dc269f on 2026-12-26, which ended SIGNOFF OPEN with only the rows listed in `signoff/pending` open, except where a row names another run. The start-up rows (settling and peaks from pd, a dead core and a supply ramp) come from `signoff sim signoff/bandgap.toml startup dead ramp` of commit a82efb1 at the three corners and their crossings, after the start-up cell gained its kick of nb; that change leaves the kick off while the core runs, and psrr and supply gave the same figures at their crossings. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
+Every figure below comes from one `.ci/run` on a clean clone of commit dda876a on 2026-12-26 with HOME an empty folder, which ended SIGNOFF PASS on both configurations in 14.1 minutes on 8 cores, except where a row names another run. bgr_core is simulated from its extracted layout in every row (build/extracted/bgr_core_selft0.spice); the other leaves are schematics, and the test register is its RTL (d_cosim). signoff labels these rows "on the schematic", because only bgr_core of the configuration's cells has a layout. The trim target is 1.196496 V, the typical corner's VREF at 27 C with code 100000 on the extracted core.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Box coefficient after trim (ppm/C) | 30 at tt, 50 at corners | 2.35 (code 32) | 1.51 (code 41) | 4.35 (code 27) | met |
-| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 26.64, codes 13 to 46 | | | met |
+| Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 24.84, codes 13 to 46 | | | met |
 | Zeros of dVREF/dT | 3 (stretch) | 4 | 4 | 2 | met at tt; two of the four come from a 1.8 uV step that the start-up cell's leakage makes near 27 C (design notes, "Curves from a neighbouring solution") |
-| Box coefficient with Ia and Ib off (ppm/C) | reported | 9.70 | 10.91 | 10.24 | |
+| Box coefficient with Ia and Ib off (ppm/C) | reported | 9.70 | 10.85 | 10.24 | |
 | Start-up from pd to 0.1%, 5 pF (us) | 10 | 4.32 | 4.65 | 4.26 | met; worst crossing 5.14 |
 | Start-up from a dead core, supply up (us) | 10 (project) | 7.39 | 8.98 | 6.32 | met; worst crossing 9.06 |
 | Start-up from a 1 us supply ramp, pd low (us) | 10 | 3.60 | 4.37 | 4.06 | met; worst crossing 4.73 |
@@ -79,7 +79,7 @@ Every figure below comes from one `signoff run signoff/bandgap.toml` of commit 8
 | Phase margin, 5 pF (deg) | 45 | 63.7 | 66.3 | 58.7 | met; 56.7 to 69.0 over the crossings |
 | Loop crossover, 5 pF (kHz) | 400 at slow_cold (design target) | 904 | 933 | 825 | met; 629 lowest over the crossings |
 | Op-amp offset, sigma of 100 samples (mV) | 0.5 | 0.456 | | | met; 0.465 over 300 samples (`make offset300`) |
-| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.06 | | | missed, listed; 9.18 over 300 samples |
+| VREF before trim, sigma of 100 samples (mV) | 7.2 (stretch) | 8.08 | | | missed, listed; 9.18 over 300 samples |
 | VREF of the whole macro, test words entered serially (V) | 1.14 to 1.26 | 1.1965 | 1.2018 | 1.1909 | met, every test-mux check passed |
 | Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | 200 (stretch) | 149 | 133 | 171 | met |
 | Model against the transistors' VREF(T), code 100000 (mV) | 0.5 | 0.033 | 0.023 | 0.034 | met (model and extracted core) |

@@ -20,15 +20,15 @@ Tie pd low to run the macro. VREF is valid within 10 us of the falling edge of p
 
 ## Electrical characteristics
 
-The figures come from one `signoff run signoff/bandgap.toml` of commit 8dc269f. The corners are tt (3.3 V, 27 C), slow_cold (ss MOS, wcs passives and HBT, 3.0 V, -40 C) and fast_hot (ff MOS, bcs passives and HBT, 3.6 V, 125 C), and crossings are -40 C and 125 C at 3.0 V and 3.6 V at each corner. Every figure is from transistors with bgr_core extracted from its layout and the other blocks from their schematics, except those marked model. Min and max are over the corners, and over the crossings where a crossing is named.
+The figures come from the sign-off run of one `.ci/run` on a clean clone of commit dda876a. The corners are tt (3.3 V, 27 C), slow_cold (ss MOS, wcs passives and HBT, 3.0 V, -40 C) and fast_hot (ff MOS, bcs passives and HBT, 3.6 V, 125 C), and crossings are -40 C and 125 C at 3.0 V and 3.6 V at each corner. Every figure is from transistors with bgr_core extracted from its layout and the other blocks from their schematics, except those marked model. Min and max are over the corners, and over the crossings where a crossing is named.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | VREF, trimmed | 27 C, code closest to the target | | 1.1965 | | V |
 | VREF, code 100000 | corners | 1.1909 | 1.1965 | 1.2018 | V |
 | Box coefficient after trim | -40 C to 125 C, corners | 1.51 | 2.35 | 4.35 | ppm/C |
-| Box coefficient after trim | tt, 20 mismatch samples | 1.71 | | 26.64 | ppm/C |
-| Box coefficient with Ia and Ib off | corners, same codes | 9.70 | 9.70 | 10.91 | ppm/C |
+| Box coefficient after trim | tt, 20 mismatch samples | 0.67 | | 24.84 | ppm/C |
+| Box coefficient with Ia and Ib off | corners, same codes | 9.70 | 9.70 | 10.85 | ppm/C |
 | Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 2.90 | 4.32 | 5.14 | us |
 | Start-up from a 1 us supply ramp | pd low, corners and crossings | 2.56 | 3.60 | 4.73 | us |
 | Start-up from a dead core | supply up, pd low, corners and crossings | 5.12 | 7.39 | 9.06 | us |
@@ -43,11 +43,11 @@ The figures come from one `signoff run signoff/bandgap.toml` of commit 8dc269f. 
 | Output noise, 10 Hz to 100 kHz | estimated from .noise, corners | 133 | 149 | 171 | uVrms |
 | Loop phase margin | 5 pF on VREF, corners and crossings | 56.7 | 63.7 | 69.0 | deg |
 | Op-amp offset, sigma | tt, 100 samples (300 samples: 0.465) | | 0.456 | | mV |
-| VREF before trim, sigma | tt, 100 samples (300 samples: 9.18) | | 8.06 | | mV |
+| VREF before trim, sigma | tt, 100 samples (300 samples: 9.18) | | 8.08 | | mV |
 | Trim code | corners; 20 mismatch samples | 27; 13 | 32 | 41; 46 | |
 | Model against transistors, VREF(T) | code 100000, corners (model) | 0.023 | | 0.034 | mV |
 
-The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the same netlist. The start-up figures come from `signoff sim signoff/bandgap.toml startup dead ramp` of commit a82efb1 at the corners and crossings. VREF rises to its final value without overshoot beyond 1.222 V. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
+The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the netlist of commit 8dc269f, before nb became a port of the core and of the start-up cell. VREF rises to its final value without overshoot beyond 1.222 V. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
 
 ## Trim
 
@@ -83,7 +83,7 @@ Closing a gate shares charge between atest and its source, so VREF or VBE dips a
 
 ## Compensation off
 
-Setting comp_off switches Ia and Ib off and leaves the plain first-order reference. Its box coefficient after the same trim is 9.7 ppm/C at tt, 10.9 ppm/C at slow_cold and 10.2 ppm/C at fast_hot, against 2.4, 1.5 and 4.3 ppm/C with the compensation on.
+Setting comp_off switches Ia and Ib off and leaves the plain first-order reference. Its box coefficient after the same trim is 9.7 ppm/C at tt, 10.8 ppm/C at slow_cold and 10.2 ppm/C at fast_hot, against 2.4, 1.5 and 4.3 ppm/C with the compensation on.
 
 ## Curves
 
@@ -107,7 +107,7 @@ Box coefficient after trim over the 20 mismatch samples at tt, with each sample'
 
 ![Box over samples](box_samples.png)
 
-The curves are drawn by scripts/plot_datasheet.py (`make datasheet-plots SIM=folder`) from the run folders of the sign-off run named above, and the start-up curve from the start-up run of commit a82efb1; the start-up, PSRR and noise curves rerun those runs' decks with their vectors written out.
+The curves are drawn by scripts/plot_datasheet.py (`make datasheet-plots SIM=folder`) from the run folders of the sign-off run named above; the start-up, PSRR and noise curves rerun those runs' decks with their vectors written out.
 
 ## Layout
 
