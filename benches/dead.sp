@@ -33,7 +33,7 @@ Xdut vdd 0 vdd_lv pd trim5 trim4 trim3 trim2 trim1 trim0 vref atest
 * core nodes, the sink gate nb and the sense mirror's r carry no current. The kicker's sense
 * node s starts high and k low, as they were while the core ran, so the kicker must first find
 * the dead core. With fewer nodes held, source stepping failed at single crossings of tt and the
-* transient fallback found the running core, so every node of the dead state is given.
+* transient fallback found the running core, so these nodes of the dead state are given too.
 .ic v(xdut.vg)={vdd} v(xdut.xmacro.vcp)={vdd} v(xdut.xmacro.o1)=0
 + v(vref)=0 v(xdut.xmacro.x)=0 v(xdut.xmacro.y)=0 v(xdut.xmacro.q2)=0 v(xdut.xmacro.nb)=0
 + v(xdut.xmacro.xstartup.s)={vdd} v(xdut.xmacro.xstartup.k)=0 v(xdut.xmacro.xstartup.r)=0

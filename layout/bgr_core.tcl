@@ -336,7 +336,7 @@ foreach terminal $terminals {
             lassign [list $BUS_Y(q2) $BUS_W(q2)] by bw
             rect metal4 [expr {$q2_first - 0.4}] [expr {$by - $bw / 2.0}] [expr {$xt + 0.5}] [expr {$by + $bw / 2.0}]
 
-            # TopMetal1 over the bus from the foot to Q2's centroid: the Metal4 bus alone put 10 Ohm in series with R1
+            # TopMetal1 over the bus from the foot to Q2's centroid: on the Metal4 bus alone that path put 11.9 Ohm in series with R1
             top_strap $xt [lindex $LABEL(q2) 0] $by
         }
         y {

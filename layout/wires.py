@@ -165,7 +165,8 @@ def terminals(devices, net_nodes, position):
 
 def report(extraction, chains=CHAINS):
     """Series wiring of each chain in Ohm: its joins, its ends as the circuit uses them, and the
-    contacts of its heads, which belong to the resistor"""
+    contacts of its heads, which belong to the resistor, as the kit's card leaves them to the
+    extraction and as Magic rates them"""
     rows = {}
     taken = set()
     for name, (length, width), first, last, count in chains:

@@ -34,7 +34,9 @@ def rerun(bench, corner, out):
         sys.exit(f"plot_datasheet: no run of {bench} at {corner} under {SIM}; run signoff sim first")
     folder = runs[0]
     # the small-signal benches run seeded.sp, written by benches/seeded.py; the others run run.sp
-    deck = next((folder / name).read_text() for name in ("seeded.sp", "run.sp") if (folder / name).is_file())
+    deck = next(((folder / name).read_text() for name in ("seeded.sp", "run.sp") if (folder / name).is_file()), None)
+    if deck is None:
+        sys.exit(f"plot_datasheet: {folder} holds neither seeded.sp nor run.sp")
     at = deck.rindex(".endc")
     deck = deck[:at] + WRITES[bench].format(out=Path(out).resolve()) + "\n" + deck[at:]
     (folder / "plot.sp").write_text(deck)
