@@ -316,6 +316,11 @@ After the specification was signed off, the netlists, the layout script, the ben
      - minor
      - psrr prints VREF's output resistance, and the datasheet gives it with the largest DC load for 0.1 mV.
      - psrr in CI: 97.8 kOhm at tt and 108.1 kOhm worst over the crossings, so 0.93 nA of DC load moves VREF by 0.1 mV (commit 8dc269f).
+   * - D14
+     - Overshoot, test-mode recovery and start-up statements lacked load, starting state and code, so a short pd pulse, supply dip, unloaded vref or code 111111 broke them.
+     - minor
+     - Conditions stated where claimed.
+     - Recovery timed on a scratch macro bench, slow_cold.
 
 Review of the start-up kick of nb
 ---------------------------------

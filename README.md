@@ -65,10 +65,10 @@ Every figure below comes from one `.ci/run` on a clean clone of commit dda876a o
 | Box coefficient, 20 trimmed mismatch samples (ppm/C) | 100 | worst 24.84, codes 13 to 46 | | | met |
 | Zeros of dVREF/dT | 3 (stretch) | 4 | 4 | 2 | met at tt; two of the four come from a 1.8 uV step that the start-up cell's leakage makes near 27 C (design notes, "Curves from a neighbouring solution") |
 | Box coefficient with Ia and Ib off (ppm/C) | reported | 9.70 | 10.85 | 10.24 | |
-| Start-up from pd to 0.1%, 5 pF (us) | 10 | 4.32 | 4.65 | 4.26 | met; worst crossing 5.14 |
+| Start-up from pd to 0.1%, 5 pF, code 100000, pd falling 0.5 us after the supply ramp (us) | 10 | 4.32 | 4.65 | 4.26 | met; worst crossing 5.14 |
 | Start-up from a dead core, supply up (us) | 10 (project) | 7.39 | 8.98 | 6.32 | met; worst crossing 9.06 |
 | Start-up from a 1 us supply ramp, pd low (us) | 10 | 3.60 | 4.37 | 4.06 | met; worst crossing 4.73 |
-| VREF peak after the enable edge (V) | 1.32 (project) | 1.201 | 1.204 | 1.203 | met; 1.222 worst crossing |
+| VREF peak after the enable edge, 5 pF, from a full power-down (V) | 1.32 (project) | 1.201 | 1.204 | 1.203 | met; 1.222 worst crossing |
 | VREF peak out of a dead core (V) | 1.32 (project) | 1.197 | 1.202 | 1.191 | met; 1.206 worst crossing |
 | VREF peak after a 1 us supply ramp (V) | 1.32 (project) | 1.199 | 1.204 | 1.217 | met; 1.217 worst crossing, 1.220 after a 1 ms ramp |
 | Kicker sense below vdd while running (V) | 0.2 (project) | 0.092 | 0.076 | 0.120 | met at every crossing |

@@ -29,10 +29,10 @@ The figures come from the sign-off run of one `.ci/run` on a clean clone of comm
 | Box coefficient after trim | -40 C to 125 C, corners | 1.51 | 2.35 | 4.35 | ppm/C |
 | Box coefficient after trim | tt, 20 mismatch samples | 0.67 | | 24.84 | ppm/C |
 | Box coefficient with Ia and Ib off | corners, same codes | 9.70 | 9.70 | 10.85 | ppm/C |
-| Start-up from the falling edge of pd | 5 pF, to 0.1%, corners and crossings | 2.90 | 4.32 | 5.14 | us |
+| Start-up from the falling edge of pd | 5 pF, to 0.1%, code 100000, pd falling 0.5 us after the supply ramp, corners and crossings | 2.90 | 4.32 | 5.14 | us |
 | Start-up from a 1 us supply ramp | pd low, corners and crossings | 2.56 | 3.60 | 4.73 | us |
 | Start-up from a dead core | supply up, pd low, corners and crossings | 5.12 | 7.39 | 9.06 | us |
-| VREF peak during start-up | from pd, a dead core or a 1 us ramp, corners and crossings | | 1.201 | 1.222 | V |
+| VREF peak during start-up | 5 pF, from a full power-down, a dead core or a 1 us ramp from 0 V, corners and crossings | | 1.201 | 1.222 | V |
 | VREF peak after a 1 ms supply ramp | pd low, corners and crossings | | 1.197 | 1.220 | V |
 | PSRR at 10 kHz | corners and crossings | 46.0 | 51.6 | 57.4 | dB |
 | VREF output resistance | corners and crossings | 88.8 | 97.8 | 108.1 | kOhm |
@@ -47,7 +47,7 @@ The figures come from the sign-off run of one `.ci/run` on a clean clone of comm
 | Trim code | corners; 20 mismatch samples | 27; 13 | 32 | 41; 46 | |
 | Model against transistors, VREF(T) | code 100000, corners (model) | 0.023 | | 0.034 | mV |
 
-The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the netlist of commit 8dc269f, before nb became a port of the core and of the start-up cell. VREF rises to its final value without overshoot beyond 1.222 V. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
+The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the netlist of commit 8dc269f, before nb became a port of the core and of the start-up cell. With 5 pF on vref, VREF rises from a full power-down, a dead core or a supply ramp from 0 V without overshoot beyond 1.222 V. After a power-down as short as 200 ns, after a supply dip to 1.0 V, or with a lighter load on vref, it overshoots well beyond that. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
 
 ## Trim
 
@@ -79,7 +79,7 @@ The test register runs from vdd_lv. A low level on rst_n clears every select and
 | tclk idle before tload rises and after it falls | at least one tclk period |
 | tload high time (break before make) | at least 100 ns; 200 ns to 2 us in the macro bench |
 
-Closing a gate shares charge between atest and its source, so VREF or VBE dips and recovers within a few microseconds. Setting or clearing comp_off moves VREF by tens of millivolts for about 10 us, so do not use VREF in that time. Every select opens while pd is high or vdd_lv is absent.
+Closing a gate shares charge between atest and its source, so VREF or VBE dips and recovers with the time constant of its output resistance into the 25 pF on vref and atest. Wait at least ten of those time constants (27 us at VREF's largest output resistance under Electrical characteristics) before you read VREF on atest to 0.1%. Setting or clearing comp_off moves VREF by tens of millivolts for about 10 us, so do not use VREF in that time. Every select opens while pd is high or vdd_lv is absent.
 
 ## Compensation off
 
