@@ -319,8 +319,8 @@ After the specification was signed off, the netlists, the layout script, the ben
    * - D14
      - Overshoot, test-mode recovery and start-up statements lacked load, starting state and code, so a short pd pulse, supply dip, unloaded vref or code 111111 broke them.
      - minor
-     - Conditions stated where claimed.
-     - Recovery timed on a scratch macro bench, slow_cold.
+     - Conditions stated.
+     - Recovery alone timed, at slow_cold on a scratch bench.
 
 Review of the start-up kick of nb
 ---------------------------------
