@@ -321,6 +321,11 @@ After the specification was signed off, the netlists, the layout script, the ben
      - minor
      - Conditions stated.
      - Recovery alone timed, at slow_cold on a scratch bench.
+   * - D15
+     - "A supply ramp from 0 V" also fit a running supply dropping to 0 V and back, which overshoots beyond 1.222 V at fast_hot.
+     - minor
+     - Claim limited to every node at 0 V.
+     - None; reported case not rerun.
 
 Review of the start-up kick of nb
 ---------------------------------

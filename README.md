@@ -70,7 +70,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit dda876a o
 | Start-up from a 1 us supply ramp, pd low (us) | 10 | 3.60 | 4.37 | 4.06 | met; worst crossing 4.73 |
 | VREF peak after the enable edge, 5 pF, from a full power-down (V) | 1.32 (project) | 1.201 | 1.204 | 1.203 | met; 1.222 worst crossing |
 | VREF peak out of a dead core (V) | 1.32 (project) | 1.197 | 1.202 | 1.191 | met; 1.206 worst crossing |
-| VREF peak after a 1 us supply ramp (V) | 1.32 (project) | 1.199 | 1.204 | 1.217 | met; 1.217 worst crossing, 1.220 after a 1 ms ramp |
+| VREF peak after a 1 us supply ramp from every node at 0 V (V) | 1.32 (project) | 1.199 | 1.204 | 1.217 | met; 1.217 worst crossing, 1.220 after a 1 ms ramp |
 | Kicker sense below vdd while running (V) | 0.2 (project) | 0.092 | 0.076 | 0.120 | met at every crossing |
 | PSRR at 10 kHz (dB) | 40 | 51.6 | 51.0 | 51.5 | met; 46.0 to 57.4 over the crossings |
 | VREF output resistance (kOhm) | reported | 97.8 | 108.1 | 88.8 | 108.1 worst over the crossings |

@@ -32,7 +32,7 @@ The figures come from the sign-off run of one `.ci/run` on a clean clone of comm
 | Start-up from the falling edge of pd | 5 pF, to 0.1%, code 100000, pd falling 0.5 us after the supply ramp, corners and crossings | 2.90 | 4.32 | 5.14 | us |
 | Start-up from a 1 us supply ramp | pd low, corners and crossings | 2.56 | 3.60 | 4.73 | us |
 | Start-up from a dead core | supply up, pd low, corners and crossings | 5.12 | 7.39 | 9.06 | us |
-| VREF peak during start-up | 5 pF, from a full power-down, a dead core or a 1 us ramp from 0 V, corners and crossings | | 1.201 | 1.222 | V |
+| VREF peak during start-up | 5 pF, from a full power-down, a dead core or a 1 us ramp with every node at 0 V, corners and crossings | | 1.201 | 1.222 | V |
 | VREF peak after a 1 ms supply ramp | pd low, corners and crossings | | 1.197 | 1.220 | V |
 | PSRR at 10 kHz | corners and crossings | 46.0 | 51.6 | 57.4 | dB |
 | VREF output resistance | corners and crossings | 88.8 | 97.8 | 108.1 | kOhm |
@@ -47,7 +47,7 @@ The figures come from the sign-off run of one `.ci/run` on a clean clone of comm
 | Trim code | corners; 20 mismatch samples | 27; 13 | 32 | 41; 46 | |
 | Model against transistors, VREF(T) | code 100000, corners (model) | 0.023 | | 0.034 | mV |
 
-The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the netlist of commit 8dc269f, before nb became a port of the core and of the start-up cell. With 5 pF on vref, VREF rises from a full power-down, a dead core or a supply ramp from 0 V without overshoot beyond 1.222 V. After a power-down as short as 200 ns, after a supply dip to 1.0 V, or with a lighter load on vref, it overshoots well beyond that. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
+The 300-sample figures are from `make offset300` (doc/runs/offset_300.txt) on the netlist of commit 8dc269f, before nb became a port of the core and of the start-up cell. With 5 pF on vref, VREF rises from a full power-down, a dead core or a first supply ramp with every node at 0 V without overshoot beyond 1.222 V. After a power-down as short as 200 ns, after a supply dip to 1.0 V or a drop to 0 V for 10 us or even 100 us, or with a lighter load on vref, it overshoots well beyond that. The phase margin is with 5 pF on VREF and no DC load. The output resistance and the largest DC load come from the psrr bench, which drives VREF with a small-signal current.
 
 ## Trim
 
